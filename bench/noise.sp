@@ -1,0 +1,17 @@
+Crabgap noise: VREF noise from 10 Hz to 100 kHz, estimated from .noise
+.include bench/analog_rig.inc
+
+.control
+op
+let icore = -i(Vdd)*1e6
+echo "core_ua = $&icore"
+if icore < 5
+  echo "noise: core not running"
+  quit 1
+end
+noise v(VREF) Vdd dec 20 10 100k
+setplot noise2
+let vn_uvrms = onoise_total*1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

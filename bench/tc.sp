@@ -1,0 +1,29 @@
+Crabgap tc: box temperature coefficient of VREF over 0 to 85 C at mid code
+.include bench/analog_rig.inc
+
+.control
+save v(VREF) i(Vdd) @n.xdut.xcore.xmpo1.nsg13_lv_pmos[ids] @n.xdut.xcore.xmpa1.nsg13_lv_pmos[ids]
+dc temp 0 85 5
+let icore = -i(Vdd)*1e6
+let icore_min = vecmin(icore)
+echo "core_ua = $&icore_min"
+if icore_min < 5
+  echo "tc: core not running"
+  quit 1
+end
+
+* DR-2: PTAT output copy against leg A, both cascoded
+let ratio = @n.xdut.xcore.xmpo1.nsg13_lv_pmos[ids]/@n.xdut.xcore.xmpa1.nsg13_lv_pmos[ids]
+let copy_ratio_0c = ratio[0]
+let copy_ratio_85c = ratio[17]
+echo "copy_ratio_0c = $&copy_ratio_0c"
+echo "copy_ratio_85c = $&copy_ratio_85c"
+
+let vref_0c_mv = 1000*v(VREF)[0]
+let vref_85c_mv = 1000*v(VREF)[17]
+let box_ppm = (vecmax(v(VREF)) - vecmin(v(VREF)))/0.6/85*1e6
+echo "vref_0c_mv = $&vref_0c_mv"
+echo "vref_85c_mv = $&vref_85c_mv"
+echo "box_ppm = $&box_ppm"
+.endc
+.end
