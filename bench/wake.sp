@@ -1,0 +1,119 @@
+Crabgap wake: two wake-ups of the whole macro with the sequencer on transistors
+* PD falls at 1 us, rises at 7 us for a 1 us gap, and falls again at 8 us. Each wake is
+* judged against the running DC operating point of a second crabgap_analog at the same
+* corner, supply and code (XREF, with its controls held at their levels after READY), so a
+* slow tail cannot pass by being compared with the end of its own short run.
+.include circuit/crabgap_analog.spice
+.include circuit/crabgap.spice
+.include build/crabgap_seq.spice
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vclk clk_src 0 pulse(0 {vddd} 24n 1n 1n 49n 100n)
+Rclk clk_src clk 1k
+Vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 7u 0 7.001u {vddd} 8u {vddd} 8.001u 0)
+Rpd pd_src pd 1k
+CW_pd pd 0 20f  ; estimate, PD route
+CW_clk clk 0 20f  ; estimate, CLK route
+Vlow low 0 0
+Rt0 low t0 1k
+Rt1 low t1 1k
+Rt2 low t2 1k
+Rt3 low t3 1k
+Rt4 vddd t4 1k
+XDUT vdda vddd 0 pd clk t0 t1 t2 t3 t4 VREF READY crabgap
+CL VREF 0 5p
+CR READY 0 10f
+
+* reference: the same analog part, running
+Vref_en vdda ref_en 0
+Rref_en ref_en ref_en_in 1k
+Rref_kick low ref_kick 1k
+Rref_pre low ref_pre 1k
+XREF vdda 0 ref_en_in ref_kick ref_pre t0 t1 t2 t3 t4 VREF_REF ALIVE_REF crabgap_analog
+CLR VREF_REF 0 5p
+.nodeset v(xref.GP)={vdd-0.49} v(xref.GC)={vdd-0.49} v(xref.GCZ)={vdd-0.49} v(xref.GCAS)={vdd-0.63}
+.nodeset v(xref.VA)=0.63 v(xref.VB)=0.63 v(xref.VC)=0.63 v(xref.T31)=0.64 v(VREF_REF)=0.6 v(xref.VTAP)=0.6
+
+.option method=gear reltol=1e-4
+.control
+save v(VREF) v(READY) v(VREF_REF) v(xdut.xanalog.T16) v(xref.T16) v(xdut.ALIVE) i(Vdda)
+tran 1n 14u
+let final = v(VREF_REF)[0]
+let core_final = v(xref.T16)[0]
+let band = 0.005*final
+let core_band = 0.002*core_final
+let err = abs(v(VREF) - final)
+let core_err = abs(v(xdut.xanalog.T16) - core_final)
+let idd = -i(Vdda)*1e6
+
+* dead core: no figure (DR-4)
+meas tran core_ua_1 avg idd from=6.5u to=7u
+meas tran core_ua_2 avg idd from=13.5u to=14u
+meas tran alive_1 find v(xdut.ALIVE) at=6.9u
+meas tran alive_2 find v(xdut.ALIVE) at=13.9u
+echo "core_ua = $&core_ua_1"
+if core_ua_1 < 10 | core_ua_2 < 10 | alive_1 < 0.6 | alive_2 < 0.6
+  echo "wake: core not running at the end of a wake"
+  quit 1
+end
+
+* first wake, PD falls at 1 us
+meas tran ready_at_1 when v(READY)=0.6 rise=1
+meas tran vref_ready_1 find v(VREF) at=ready_at_1
+meas tran left_1 when err=band cross=last from=1u to=7u
+meas tran core_left_1 when core_err=core_band cross=last from=1u to=7u
+meas tran err_end_1 avg err from=6.5u to=7u
+meas tran core_err_end_1 avg core_err from=6.5u to=7u
+meas tran vref_end_1 avg v(VREF) from=6.5u to=7u
+meas tran peak_1 max v(VREF) from=1u to=7u
+
+* second wake, after a 1 us power-down, PD falls at 8 us
+meas tran ready_at_2 when v(READY)=0.6 rise=2
+meas tran vref_ready_2 find v(VREF) at=ready_at_2
+meas tran left_2 when err=band cross=last from=8u to=14u
+meas tran core_left_2 when core_err=core_band cross=last from=8u to=14u
+meas tran err_end_2 avg err from=13.5u to=14u
+meas tran core_err_end_2 avg core_err from=13.5u to=14u
+meas tran vref_end_2 avg v(VREF) from=13.5u to=14u
+meas tran peak_2 max v(VREF) from=8u to=14u
+
+* a wake still outside its band at the end has not settled within the run
+if err_end_1 > band | err_end_2 > band | core_err_end_1 > core_band | core_err_end_2 > core_band
+  echo "wake: VREF or the core not settled by the end of a wake"
+  quit 1
+end
+
+let settle_1 = (left_1 - 1u)*1e6
+let settle_2 = (left_2 - 8u)*1e6
+let core_settle_1 = (core_left_1 - 1u)*1e6
+let core_settle_2 = (core_left_2 - 8u)*1e6
+let ready_1 = (ready_at_1 - 1u)*1e6
+let ready_2 = (ready_at_2 - 8u)*1e6
+let ready_error_1 = 100*abs(vref_ready_1 - final)/final
+let ready_error_2 = 100*abs(vref_ready_2 - final)/final
+echo "settle_1_us = $&settle_1"
+echo "settle_2_us = $&settle_2"
+echo "ready_1_us = $&ready_1"
+echo "ready_2_us = $&ready_2"
+
+* worse of the two wakes
+let settle_us = max(settle_1, settle_2)
+let ready_us = max(ready_1, ready_2)
+let ready_error_pct = max(ready_error_1, ready_error_2)
+let core_settle_us = max(core_settle_1, core_settle_2)
+let peak_vref_mv = 1000*max(peak_1, peak_2)
+let vref_mv = 1000*vref_end_1
+if abs(vref_end_2 - 0.6) > abs(vref_end_1 - 0.6)
+  let vref_mv = 1000*vref_end_2
+end
+let final_mv = 1000*final
+echo "final_mv = $&final_mv"
+echo "core_settle_us = $&core_settle_us"
+echo "peak_vref_mv = $&peak_vref_mv"
+echo "settle_us = $&settle_us"
+echo "ready_us = $&ready_us"
+echo "ready_error_pct = $&ready_error_pct"
+echo "vref_mv = $&vref_mv"
+.endc
+.end

@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut at the typical corner, with its
+cause and the fix. Figures name the bench and corner that showed them (schematic, ngspice 45,
+run with ``signoff sim signoff/crabgap.toml BENCH --corner CORNER``, or a development deck
+where it says so).
+
+Cascode line never came up
+--------------------------
+
+The first core held every cascode off for good. The cascode line GCAS was biased by a PTAT copy
+whose own cascode sat on GCAS, and GCAS starts at VDDA, so the copy carried no current and GCAS
+stayed at VDDA. The copy that biases GCAS now has no cascode.
+
+Cascode line too slow at wake
+-----------------------------
+
+With 0.5 uA pulling the line down, GCAS took about a microsecond to leave VDDA, and the core
+legs stayed dead for that long after the kick (development deck, tt). The cascodes were cut to
+3/0.5 um, and the start-up block pulls GCAS low while KICK is high and ALIVE is low. With the
+gates low the cascodes act as closed switches, so the mirrors run unprotected only until ALIVE.
+
+CTAT loop phase margin of 30 degrees
+------------------------------------
+
+coreloop at tt gave 30 deg at 3.0 MHz for the CTAT loop. The loop gain carries gm of the CTAT
+mirror times R2 (about 19), and the node VC (R2 with the OTA input and cascode drains) adds a
+pole near 2 MHz. OTA2's tail was halved to 0.5 uA, and a 34 kOhm rppd now sits in series with
+GC's compensation capacitor, which puts a zero near the VC pole. coreloop gives 65 deg at tt,
+64 deg at ss_cold and 64 deg at ff_hot.
+
+GC preset lost at wake
+----------------------
+
+The replica diode that presets GC was fed by a PTAT copy and gated by KICK and not ALIVE. The
+PTAT copy only exists once GP has fallen, which is the moment ALIVE rises, so the preset never
+acted and OTA2 slewed GC by itself at about 0.2 V/us (core settled at 3.4 us after EN,
+development deck, tt). The preset is now gated by KICK alone, its sink adds a trickle-derived
+part that starts at once, and it drives the capacitor plate behind the zero resistor (GCZ). It
+cannot overdrive the core, because it holds GC at the replica's level, which is GC's running
+level.
+
+Trickle mirrors too slow
+------------------------
+
+The kick and preset mirrors on the trickle line (TRK) first had tens of um2 of gate each. With
+0.14 uA in the trickle diode, TRK then took microseconds to settle and the kick arrived late.
+Every mirror on TRK is now small in area (L of 0.5 to 2 um).
+
+Wide single-finger devices
+--------------------------
+
+A single-finger lv PMOS of 30 um width showed a higher VSG than one of 20 um at the same
+current. Wide devices are now split into fingers of 5 um or less (ng).
+
+ALIVE low while the core ran
+----------------------------
+
+tc at ss_cold, 1.32 V gave VREF 683 mV at 0 C and a box of 1642 ppm/C. The detector's sink was
+2.4 times the trickle, 0.34 uA against the 0.5 uA copy at tt, and the trickle rises with
+supply, so at ss, 0 C and 1.32 V the sink exceeded the copy and ALIVE stayed low. The slow pull
+on GP then fought OTA1 and moved VREF by 83 mV. The sink is now 1.5 times the trickle, and tc
+gives 30 ppm/C at ss_cold at each supply.
+
+OTA1 systematic offset
+----------------------
+
+VB sat 0.8 mV below VA at tt, which is 3.5 mV at VREF. The OTA's mirror load ran at another
+current density than the core units, so its diode node sat away from GP. The load is now 3/6 um,
+which at 0.5 uA has the density of a core unit at 1 uA, and the offset dropped to 0.04 mV.

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand calculation, and
+fixed where a fault could be shown. A second reading of the plan and specification added
+the cases SR-1 to SR-3. This table keeps each finding with its failing case, its severity,
+the fix and the run that covers it today. "Not yet run" means the run belongs to the corner
+work and has not been made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR-1
+     - Supply ramps from 0 V with no clock and the detector biased from the dead core, so
+       nothing starts the core.
+     - breaks core_startup
+     - The start-up block has its own trickle bias from VDDA, gated by EN. Its detector pulls
+       GP while ALIVE is low, clock or not.
+     - startup bench (whole crabgap, no clock), row core_startup at every corner in CI.
+   * - DR-2
+     - Legs at VBE1, output copies near 0.6 V: through the Early effect the copy ratio moves
+       with temperature and supply and tilts VREF.
+     - breaks tc_box
+     - Every leg and copy is cascoded from one line, GCAS.
+     - tc bench prints copy_ratio_0c and copy_ratio_85c; tc_box at three supplies in CI.
+   * - DR-3
+     - An unbounded KICK pulls GP to VSS and drives VREF toward VDDA, and a KICK flop set at
+       power-up holds it there.
+     - risk, breaks core_startup
+     - The GP kick is a bounded sink that acts only while KICK is high and ALIVE is low. PD
+       resets the sequencer and must be high while the supplies ramp.
+     - wake bench prints peak_vref_mv. The start-up run with KICK and PRE flops forced high
+       is not yet run.
+   * - DR-4
+     - With the core dead after KICK, PRE leaves VREF near 0.6 V and READY rises on the count.
+     - risk, wake rows pass on a dead core
+     - READY also needs the synchronised ALIVE. Every bench with the self-biased core prints
+       core_ua and prints no row figure when the core is not running.
+     - every bench; planted fault that kills the core after KICK fails the wake rows.
+   * - DR-5
+     - R2/R1 of 8.6 leaves out the kit's TNF and tilts VREF by about 166 ppm/C.
+     - breaks tc_box
+     - R2/R1 is set by the tc sweep (90 to 12 units, 7.5).
+     - tc_box at every corner; planted fault on the R2 count fails tc_box.
+   * - DR-6
+     - GC starts at VDDA and OTA2 slews it alone, so the core settles near READY.
+     - misses the wake budget
+     - KICK presets GC through a replica diode. The preset is gated by KICK alone, since
+       the PTAT copy that feeds it appears when ALIVE rises (see the design notes).
+     - wake bench prints core_settle_us; wake_settle and ready_valid at every corner in CI.
+   * - DR-7
+     - Core legs take 12 uA and eleven flops at 10 MHz take 2.4 to 3.6 uA.
+     - misses the current budget
+     - Budget corrected; the sequencer's clock is gated with sg13g2_lgcp_1 after READY.
+     - iq bench prints seq_ua apart; supply_current_on at tt in CI.
+   * - DR-8
+     - A five-deep transmission-gate tree at 0.6 V and 1.14 V settles slowly at ss_cold.
+     - risk to wake at ss_cold
+     - Two switches in series (four groups of eight taps).
+     - wake bench at ss_cold in CI. Codes 0 and 31 at ss_cold are not yet run.
+   * - DR-9
+     - A PMOS switch driven from a lower VDDD is half on and leaks into OTA1.
+     - risk to tc_box and power-down current
+     - Every control is re-driven by VDDA inverters in crabgap_analog.
+     - tc and iq with VDDD at 1.14 V and VDDA at 1.32 V at ff_hot are not yet run.
+   * - SR-1
+     - The wake rows take VREF's final value from the end of their own short run, so a slow
+       tail at ss_cold passes.
+     - risk, wake rows pass on a slow tail
+     - The wake bench compares VREF with the running DC operating point of a second
+       crabgap_analog at the same corner, supply and code, and fails when VREF or the core
+       is still outside its band at the end of a wake.
+     - wake bench, every corner in CI.
+   * - SR-2
+     - ALIVE is undefined in power-down, so after a short PD pulse the kick is lost and the
+       second wake is slow. Each bench wakes the macro once.
+     - breaks wake_settle on a second wake
+     - ALIVE is the AND of EN and the detector, and the detector node is cleared while EN
+       is low. The wake bench wakes twice with a 1 us power-down between and reports the
+       worse wake.
+     - wake bench, every corner in CI.
+   * - SR-3
+     - After a late start, READY follows ALIVE by two clocks while the CTAT loop and buffer
+       are still settling.
+     - breaks ready_valid after a late start
+     - After PRE the count holds at 12 while the synchronised ALIVE is 0, and at 12 again
+       when ALIVE drops, so READY always comes a full settling time after ALIVE. The clock
+       is gated only once READY is 1.
+     - the late-ALIVE case of the sequencer check deck (bench/seq_check.sp, outside CI);
+       the sequencer's self-checking bench is not built yet.

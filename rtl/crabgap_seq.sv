@@ -1,0 +1,77 @@
+// The sequencer wakes the Crabgap reference and tells the chip when VREF is ready.
+// PD resets every flop asynchronously and EN is PD inverted, so the analog blocks
+// power down and wake without a clock. Once the released PD has passed two
+// synchroniser flops, a counter gives KICK and then PRE, waits for the synchronised
+// ALIVE and runs on to READY. The clock of every flop is then stopped by
+// sg13g2_lgcp_1 until PD is asserted again.
+
+module crabgap_seq #(
+  parameter int KICK_CYCLES = 4,
+  parameter int PRE_CYCLES  = 8,
+  parameter int READY_COUNT = 38
+) (
+  input  logic CLK,
+  input  logic PD,
+  input  logic ALIVE,
+  output logic EN,
+  output logic KICK,
+  output logic PRE,
+  output logic READY
+);
+
+  localparam int SETTLE_START = KICK_CYCLES + PRE_CYCLES;
+  localparam int WIDTH        = $clog2(READY_COUNT + 1);
+
+  logic             gated_clock;
+  logic [1:0]       run_sync, alive_sync;
+  logic [WIDTH-1:0] count, count_next;
+  logic             kick_next, pre_next, ready_next;
+
+  assign EN = ~PD;
+
+  // Stop every flop once READY is set. PD clears READY, which opens the gate again.
+  sg13g2_lgcp_1 clock_gate (
+    .GCLK(gated_clock),
+    .CLK (CLK),
+    .GATE(~READY)
+  );
+
+  // Next state
+  always_comb begin
+    count_next = count;
+    if (run_sync[1] && !READY) begin
+      // A drop of ALIVE while we settle sends the count back to SETTLE_START,
+      // so READY never comes less than a full settling time after ALIVE.
+      if (count >= WIDTH'(SETTLE_START) && !alive_sync[1])
+        count_next = WIDTH'(SETTLE_START);
+      else if (count < WIDTH'(READY_COUNT))
+        count_next = count + 1'b1;
+    end
+
+    kick_next  = run_sync[0] && count_next < WIDTH'(KICK_CYCLES);
+    pre_next   = run_sync[0] && count_next >= WIDTH'(KICK_CYCLES)
+                             && count_next < WIDTH'(SETTLE_START);
+    ready_next = READY || (count_next == WIDTH'(READY_COUNT) && alive_sync[1]);
+  end
+
+  // Registers. PD is released with no regard to CLK, and only the first flop of each
+  // synchroniser can then have D unequal to its reset value, so nothing else goes metastable.
+  always_ff @(posedge gated_clock or posedge PD) begin
+    if (PD) begin
+      run_sync   <= '0;
+      alive_sync <= '0;
+      count      <= '0;
+      KICK       <= 1'b0;
+      PRE        <= 1'b0;
+      READY      <= 1'b0;
+    end else begin
+      run_sync   <= {run_sync[0], 1'b1};
+      alive_sync <= {alive_sync[0], ALIVE};
+      count      <= count_next;
+      KICK       <= kick_next;
+      PRE        <= pre_next;
+      READY      <= ready_next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,78 @@
+# Crabgap
+
+Crabgap is a power-gated 600 mV reference macro for IHP SG13G2. It runs from one analog
+supply of 1.14 to 1.32 V, drives a buffered VREF into 5 pF, and is woken by a small
+SystemVerilog sequencer that releases a start-up kick, precharges the output and then raises
+READY. The core is a two-current bandgap: a PTAT current dVBE/R1 from an 8:64 npn13G2 pair
+and a CTAT current VBE/R2 are summed in one rppd string R3, so
+
+    VREF = (R3/R1) * dVBE + (R3/R2) * VBE1
+
+depends on resistor ratios and sits well below the 1.2 V of a classic bandgap. A 5-bit code
+picks one of 32 taps of R3 (steps of about 0.5%, 16 nominal), and a two-stage Miller
+follower buffers the tap.
+
+```
+ VDDA ──┬───────────────┬──────────────┬───────────────────────┬──────────────┐
+        │ GP (PTAT)     │ GC (CTAT)    │ PTAT copies, GCAS     │              │
+  ┌─────┴───────────────┴──────────────┴─────┐                 │              │
+  │ crabgap_core                             │           crabgap_buf ──── VREF (5 pF)
+  │  cascoded PMOS mirrors: legs A B | C |   │            ^  ^   two-stage Miller
+  │  output | bias copies                    │            |  PRE  follower
+  │  npn Q1 (8) : Q2 (64)  R1  R2  R3 string │            |
+  └──┬──VA──VB──────VA──VC────────T0..T31────┘            |
+     │   │            │            │                      |
+  crabgap_ota      crabgap_ota   crabgap_trim ── VTAP ────┘
+   (OTA1, PTAT)    (OTA2, CTAT)     ^ TRIM[4:0]
+     ^                ^
+  crabgap_startup: trickle bias, detector, kick on GP, GC preset ──► ALIVE
+     ^ KICK                  EN, EN_N, KICK, PRE re-driven on VDDA in crabgap_analog
+ VDDD ── crabgap_seq (SystemVerilog, sg13g2 std cells):  CLK, PD, ALIVE ─► EN, KICK, PRE, READY
+```
+
+## Results
+
+All figures are from the schematic (transistors, kit models, estimated wire loads) in ngspice
+45. Each names the bench and corner of the run that made it, made with
+`signoff sim signoff/crabgap.toml BENCH --corner CORNER`. The whole table, at every corner,
+is what `make test` prints.
+
+RESULTS_TABLE
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | Synthesises the sequencer to kit std cells (build/crabgap_seq.spice), checks the core netlist against its generator, and runs the typical wake-up bench |
+| `make test` | Runs the script tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+
+The project needs the sign-off command `signoff`, which is installed on the design machines
+and judges every row of the specification from the benches. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+signoff/pending, the list of what is not met or not built yet. It also needs ngspice 45 with
+the kit's OSDI models, Yosys with read_slang, tclsh with tcltest, and the IHP SG13G2 kit
+under `$PDK_ROOT`.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA | supply | analog supply, 1.14 to 1.32 V |
+| VDDD | supply | sequencer supply, same range |
+| VSS | ground | common ground |
+| PD | input | 1 powers the macro down, asynchronously; must be 1 while the supplies ramp |
+| CLK | input | sequencer clock, 10 MHz |
+| TRIM[4:0] | input | R3 tap code, static, 16 nominal |
+| VREF | output | 600 mV into at most 5 pF, pulled to VSS in power-down |
+| READY | output | 1 once VREF is within 0.5% of its final value |
+
+## Layout of the tree
+
+| Path | Contents |
+|---|---|
+| circuit/ | one leaf subcircuit a file, crabgap_analog.spice and crabgap.spice above them; crabgap_core.spice is typed out by crabgap_core.tcl |
+| rtl/ | crabgap_seq.sv, its Yosys script and the converter to a SPICE netlist of kit std cells |
+| bench/ | ngspice decks, one per bench, and the trim code search (trim.tcl) |
+| signoff/ | crabgap.toml, the locked limits it includes, and pending |
+| doc/ | design_review.rst and design_notes.rst |
+| tests/ | script tests, their cases and the planted faults |
