@@ -21,10 +21,10 @@ XDUT vdda vddd 0 pd clk t0 t1 t2 t3 t4 VREF READY crabgap
 CL VREF 0 5p
 CR READY 0 10f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-11
 .control
 save v(READY) v(xdut.ALIVE) i(Vdda) i(Vddd)
-tran 1n 9u
+tran 2n 9u
 let ia = -i(Vdda)
 let id = -i(Vddd)
 meas tran pd_a avg ia from=1u to=2u

@@ -19,7 +19,7 @@ XDUT vdda vddd 0 pd clk t0 t1 t2 t3 t4 VREF READY crabgap
 CL VREF 0 5p
 CR READY 0 10f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-11
 .control
 save v(VREF) v(xdut.ALIVE) v(xdut.KICK) i(Vdda)
 tran 20n 26u uic

@@ -26,19 +26,19 @@ CL VREF 0 5p
 CR READY 0 10f
 
 * reference: the same analog part, running
-Vref_en vdda ref_en 0
-Rref_en ref_en ref_en_in 1k
+Vdda_ref vdda_ref 0 {vdd}
+Rref_en vdda_ref ref_en_in 1k
 Rref_kick low ref_kick 1k
 Rref_pre low ref_pre 1k
-XREF vdda 0 ref_en_in ref_kick ref_pre t0 t1 t2 t3 t4 VREF_REF ALIVE_REF crabgap_analog
+XREF vdda_ref 0 ref_en_in ref_kick ref_pre t0 t1 t2 t3 t4 VREF_REF ALIVE_REF crabgap_analog
 CLR VREF_REF 0 5p
 .nodeset v(xref.GP)={vdd-0.49} v(xref.GC)={vdd-0.49} v(xref.GCZ)={vdd-0.49} v(xref.GCAS)={vdd-0.63}
 .nodeset v(xref.VA)=0.63 v(xref.VB)=0.63 v(xref.VC)=0.63 v(xref.T31)=0.64 v(VREF_REF)=0.6 v(xref.VTAP)=0.6
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-11
 .control
 save v(VREF) v(READY) v(VREF_REF) v(xdut.xanalog.T16) v(xref.T16) v(xdut.ALIVE) i(Vdda)
-tran 1n 14u
+tran 2n 14u
 let final = v(VREF_REF)[0]
 let core_final = v(xref.T16)[0]
 let band = 0.005*final

@@ -76,6 +76,11 @@ lappend out [mos XMNCS GCAS NCAS VSS VSS sg13_lv_nmos 2 8 "sink, 0.5 uA"]
 lappend out [mos XMPW GCAS GCAS VDDA VDDA sg13_lv_pmos 2 14 "weak diode: VSG about cascode VSG plus 0.2 V"]
 lappend out [mos XMPWOFF GCAS EN VDDA VDDA sg13_lv_pmos 1 0.13 "holds the cascodes off in power-down"]
 lappend out ""
+lappend out "* In power-down the npn nodes carry no current and would float, which left ngspice"
+lappend out "* with a singular matrix and stalled transients, so they are held at VSS."
+lappend out [mos XMNVA VA EN_N VSS VSS sg13_lv_nmos 0.5 0.13 "leaks under 1 nA into a 2 uA leg"]
+lappend out [mos XMNVB VB EN_N VSS VSS sg13_lv_nmos 0.5 0.13 "also clears R1 and Q2"]
+lappend out ""
 lappend out "* loop compensation to VDDA, so supply ripple moves gates and sources together"
 lappend out "XCGP VDDA GP cap_cmim w=$::cgp_w l=$::cgp_w  ; dominant pole of the PTAT loop"
 lappend out "XCGC VDDA GCZ cap_cmim w=$::cgc_w l=$::cgc_w  ; dominant pole of the CTAT loop"
@@ -83,13 +88,15 @@ lappend out "XRGC GCZ GC VSS rppd w=2u l=$::rz_l  ; zero near the VC pole (R2 an
 lappend out ""
 
 # npn array
-lappend out "* Q1: 8 separate instances, since the kit draws mismatch per instance"
+lappend out "* Q1: 8 separate instances, since the kit draws mismatch per instance. Self-heating"
+lappend out "* is off (selft=0): each device dissipates under 0.2 uW, and with it on the start-up"
+lappend out "* transient at ss_cold stopped at Q2 with 'timestep too small'."
 for {set k 1} {$k <= 8} {incr k} {
-    lappend out "XQ1_$k VA VA VSS VSS npn13G2"
+    lappend out "XQ1_$k VA VA VSS VSS npn13G2 selft=0"
 }
 lappend out "* Q2: 64 separate instances"
 for {set k 1} {$k <= 64} {incr k} {
-    lappend out "XQ2_$k VE2 VE2 VSS VSS npn13G2"
+    lappend out "XQ2_$k VE2 VE2 VSS VSS npn13G2 selft=0"
 }
 lappend out ""
 

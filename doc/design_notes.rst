@@ -69,3 +69,24 @@ OTA1 systematic offset
 VB sat 0.8 mV below VA at tt, which is 3.5 mV at VREF. The OTA's mirror load ran at another
 current density than the core units, so its diode node sat away from GP. The load is now 3/6 um,
 which at 0.5 uA has the density of a core unit at 1 uA, and the offset dropped to 0.04 mV.
+
+Floating npn nodes stalled the whole-macro transients
+-----------------------------------------------------
+
+Every transient of the whole macro with the clock running stopped with "timestep too small",
+at random clock edges between 1.5 and 8.5 us, naming Q1 or the CLK and PD nodes, whatever the
+integration method, tolerance or step limit. In power-down the npn nodes VA and VB (with R1
+and Q2 below it) carry no current and float, and the operating point reported a singular
+matrix at R1. NMOS switches now hold VA and VB at VSS while EN is low. They leak under 1 nA
+into 2 uA legs, and tc moved by less than 0.1 mV. With them, the wake bench at tt ran to the
+end (ngspice KLU, gear, reltol 1e-3, 2 ns step limit).
+
+Wake bench run time
+-------------------
+
+The wake bench takes several minutes at one corner, not the 90 s planned. Nearly all of the
+time goes into evaluating the PSP transistor models (about 6.5 us of CPU per transistor per
+iteration here), and the sequencer alone has 688 std-cell transistors, all evaluated at every
+timepoint while the 10 MHz clock sets the step. Two wakes and the running reference copy of
+crabgap_analog add to it. The bench has its own time limit in signoff/crabgap.toml; the run
+time is listed with the results.
