@@ -101,27 +101,25 @@ for {set k 1} {$k <= 64} {incr k} {
 lappend out ""
 
 set unit "rppd w=2u l=18u"
+
+# a string of units in series, named NAME_k, from node FIRST to node LAST
+proc series {name first last units unit} {
+    set lines {}
+    set prev $first
+    for {set k 1} {$k <= $units} {incr k} {
+        set next [expr {$k == $units ? $last : "${name}_$k"}]
+        lappend lines "X${name}_$k $prev $next VSS $unit"
+        set prev $next
+    }
+    return $lines
+}
+
 lappend out "* R1: $r1_units units in series between VB and Q2"
-set prev VB
-for {set k 1} {$k <= $r1_units} {incr k} {
-    set next [expr {$k == $r1_units ? "VE2" : "R1_$k"}]
-    lappend out "XR1_$k $prev $next VSS $unit"
-    set prev $next
-}
+lappend out {*}[series R1 VB VE2 $r1_units $unit]
 lappend out "* R2: $r2_units units in series from VC to VSS"
-set prev VC
-for {set k 1} {$k <= $r2_units} {incr k} {
-    set next [expr {$k == $r2_units ? "VSS" : "R2_$k"}]
-    lappend out "XR2_$k $prev $next VSS $unit"
-    set prev $next
-}
+lappend out {*}[series R2 VC VSS $r2_units $unit]
 lappend out "* R3: $body_units units from VSS to T0, then $step_parallel units in parallel per step"
-set prev VSS
-for {set k 1} {$k <= $body_units} {incr k} {
-    set next [expr {$k == $body_units ? "T0" : "R3_$k"}]
-    lappend out "XR3_$k $prev $next VSS $unit"
-    set prev $next
-}
+lappend out {*}[series R3 VSS T0 $body_units $unit]
 for {set t 1} {$t < $taps} {incr t} {
     for {set p 1} {$p <= $step_parallel} {incr p} {
         lappend out "XR3S_${t}_$p T[expr {$t-1}] T$t VSS $unit"

@@ -78,8 +78,15 @@ at random clock edges between 1.5 and 8.5 us, naming Q1 or the CLK and PD nodes,
 integration method, tolerance or step limit. In power-down the npn nodes VA and VB (with R1
 and Q2 below it) carry no current and float, and the operating point reported a singular
 matrix at R1. NMOS switches now hold VA and VB at VSS while EN is low. They leak under 1 nA
-into 2 uA legs, and tc moved by less than 0.1 mV. With them, the wake bench at tt ran to the
-end (ngspice KLU, gear, reltol 1e-3, 2 ns step limit).
+into 2 uA legs, and tc moved by less than 0.1 mV.
+
+That was not the whole story. The start-up bench still stopped at Q1 as the npn pair turned
+on (ff_hot), and at ss_cold it stopped at Q2 with self-heating on. Three settings now let
+every transient finish: the npn13G2 instances run with self-heating off (selft=0, each
+dissipates under 0.2 uW), the transient benches use gear with reltol 1e-4 and abstol 1e-11
+(the default abstol of 1 pA failed the start-up at ff_hot, 10 pA passes), and the wake and iq
+benches limit the step to 2 ns. With reltol 1e-3 the wake bench still stopped at clock edges
+in all but one of the trial runs at tt, so the tighter setting stays despite its cost.
 
 Wake bench run time
 -------------------
