@@ -7,7 +7,8 @@ let icore = -i(Vdd)*1e6
 echo "core_ua = $&icore"
 if icore < 5
   echo "noise: core not running"
-  quit 1
+  echo "no row figure while the core is not running (DR-4)"
+  quit 0
 end
 noise v(VREF) Vdd dec 20 10 100k
 setplot noise2

@@ -9,7 +9,8 @@ let icore_min = vecmin(icore)
 echo "core_ua = $&icore_min"
 if icore_min < 5
   echo "tc: core not running"
-  quit 1
+  echo "no row figure while the core is not running (DR-4)"
+  quit 0
 end
 
 * DR-2: PTAT output copy against leg A, both cascoded

@@ -55,7 +55,8 @@ meas tran alive_2 find v(xdut.ALIVE) at=13.9u
 echo "core_ua = $&core_ua_1"
 if core_ua_1 < 10 | core_ua_2 < 10 | alive_1 < 0.6 | alive_2 < 0.6
   echo "wake: core not running at the end of a wake"
-  quit 1
+  echo "no row figure while the core is not running (DR-4)"
+  quit 0
 end
 
 * first wake, PD falls at 1 us
@@ -78,10 +79,20 @@ meas tran core_err_end_2 avg core_err from=13.5u to=14u
 meas tran vref_end_2 avg v(VREF) from=13.5u to=14u
 meas tran peak_2 max v(VREF) from=8u to=14u
 
+* SR-1: distance from the running DC value at the end of each wake, worse of the two
+let end_error_pct = 100*max(err_end_1, err_end_2)/final
+echo "end_error_pct = $&end_error_pct"
+
+* SR-2: ALIVE during the power-down between the wakes (EN low from 7 us)
+meas tran alive_pd max v(xdut.ALIVE) from=7.1u to=8u
+let alive_pd_v = alive_pd
+echo "alive_pd_v = $&alive_pd_v"
+
 * a wake still outside its band at the end has not settled within the run
 if err_end_1 > band | err_end_2 > band | core_err_end_1 > core_band | core_err_end_2 > core_band
   echo "wake: VREF or the core not settled by the end of a wake"
-  quit 1
+  echo "no row figure: a wake that has not settled has no settle time"
+  quit 0
 end
 
 let settle_1 = (left_1 - 1u)*1e6

@@ -91,9 +91,19 @@ in all but one of the trial runs at tt, so the tighter setting stays despite its
 Wake bench run time
 -------------------
 
-The wake bench takes several minutes at one corner, not the 90 s planned. Nearly all of the
-time goes into evaluating the PSP transistor models (about 6.5 us of CPU per transistor per
-iteration here), and the sequencer alone has 688 std-cell transistors, all evaluated at every
-timepoint while the 10 MHz clock sets the step. Two wakes and the running reference copy of
-crabgap_analog add to it. The bench has its own time limit in signoff/crabgap.toml; the run
-time is listed with the results.
+The plan gives the wake bench 90 s at one corner; it takes about 15 minutes of CPU at each
+corner (signoff sim at tt: 15 min 5 s user, ss_cold 15 min 28 s, ff_hot 15 min 54 s). Nearly all of the time goes into evaluating the PSP transistor models: the
+first 1.5 us of the wake deck at tt (ngspice rusage, copied from the signoff sim run folder)
+took 10040 Newton iterations over 2124 accepted timepoints, and matrix loading was 76% of
+the analysis time, about 6.7 ms an iteration for some 1000 transistors, 688 of them in the
+sequencer's std cells. Each 10 MHz clock edge costs some 45 timepoints, because every flop's
+internal nodes switch while the clock runs, in power-down too.
+
+Three settings were tried on the same 1.5 us, counting iterations (wall time depends on
+the load): trtol 30 in place of 7 took 7063, reltol 1e-3 took 6520, and trtol 30 with 2 ns
+clock edges took 8592. A step limit of 10 ns in place of 2 ns (3 us run) gained 10%. None
+comes near the factor of ten that 90 s needs, and reltol 1e-3 stopped at clock edges on the
+whole run, so the settings stay as they are. With 14 us of two wakes at some 700 timepoints
+a microsecond, the bench cannot reach 90 s while the sequencer runs as PSP transistors. The
+bench has its own time limit in signoff/crabgap.toml, and CI runs longer than the 30 minutes
+that the plan aims at.

@@ -74,9 +74,10 @@ work and has not been made.
        tail at ss_cold passes.
      - risk, wake rows pass on a slow tail
      - The wake bench compares VREF with the running DC operating point of a second
-       crabgap_analog at the same corner, supply and code, and fails when VREF or the core
-       is still outside its band at the end of a wake.
-     - wake bench, every corner in CI.
+       crabgap_analog at the same corner, supply and code, and prints no settle figure when
+       VREF or the core is still outside its band at the end of a wake.
+     - wake bench, every corner in CI; the project's own row wake_end_error in
+       signoff/crabgap.toml holds the end of each wake to 0.5% of the running value.
    * - SR-2
      - ALIVE is undefined in power-down, so after a short PD pulse the kick is lost and the
        second wake is slow. Each bench wakes the macro once.
@@ -84,7 +85,8 @@ work and has not been made.
      - ALIVE is the AND of EN and the detector, and the detector node is cleared while EN
        is low. The wake bench wakes twice with a 1 us power-down between and reports the
        worse wake.
-     - wake bench, every corner in CI.
+     - wake bench, every corner in CI; the project's own rows second_wake_settle and
+       alive_low_in_pd in signoff/crabgap.toml.
    * - SR-3
      - After a late start, READY follows ALIVE by two clocks while the CTAT loop and buffer
        are still settling.
@@ -93,4 +95,5 @@ work and has not been made.
        when ALIVE drops, so READY always comes a full settling time after ALIVE. The clock
        is gated only once READY is 1.
      - the late-ALIVE case of the sequencer check deck (bench/seq_check.sp, outside CI);
-       the sequencer's self-checking bench is not built yet.
+       the sequencer's self-checking bench is not built yet, and its late-ALIVE case is
+       listed with it in signoff/pending.

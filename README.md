@@ -44,12 +44,12 @@ is what `make test` prints.
 | Error after the R3 code search, 27 C | at most 0.4 % | 0.006 (code 16) | 0.054 (code 15) | 0.23 (code 17) | trim |
 | Line, 1.14 to 1.32 V, 27 C | at most 2 mV | 0.36 | 0.47 | 0.30 | line |
 | PSRR at 10 kHz, 5 pF | at least 40 dB | 45.4 | 43.2 | 46.7 | psrr |
-| VREF settled within 0.5 % after PD falls (worse of two wakes) | at most 5 us | 1.76 | WAKE_SS_SETTLE | WAKE_FF_SETTLE | wake |
-| READY after PD falls | at most 5 us | 3.93 | WAKE_SS_READY | WAKE_FF_READY | wake |
-| VREF at READY against its running DC value | at most 0.5 % | 0.0002 | WAKE_SS_ERR | WAKE_FF_ERR | wake |
-| Settled VREF, mid code | 594 to 606 mV | 599.98 | | | wake |
-| Supply current, enabled (VDDA and VDDD) | at most 40 uA | 35.7 | | | iq |
-| VDDA current in power-down | at most 200 nA | | | 96.5 | iq |
+| VREF settled within 0.5 % after PD falls (worse of two wakes) | at most 5 us | 1.76 | 2.02 | 1.56 | wake |
+| READY after PD falls | at most 5 us | 3.93 | 3.93 | 3.92 | wake |
+| VREF at READY against its running DC value | at most 0.5 % | 0.0002 | 0.003 | 0.0001 | wake |
+| Settled VREF, mid code (row at tt only) | 594 to 606 mV | 599.98 | 602.26 | 598.20 | wake |
+| Supply current, enabled (VDDA and VDDD; row at tt only) | at most 40 uA | 35.7 | | | iq |
+| VDDA current in power-down (row at ff_hot only) | at most 200 nA | 2.7 | | 96.5 | iq |
 | Buffer phase margin, 5 pF | at least 60 deg | 76.3 | 78.7 | 72.6 | bufloop |
 | PTAT loop phase margin | at least 45 deg | 63.5 | 63.5 | 63.4 | coreloop |
 | CTAT loop phase margin | at least 45 deg | 65.6 | 66.2 | 66.4 | coreloop |
@@ -58,7 +58,7 @@ is what `make test` prints.
 
 The sequencer draws 0.17 uA at tt and 0.86 uA at ff_hot once READY has gated its clock (iq,
 seq_ua). The wake bench at tt also prints the core's own settling time (1.97 us to 0.2%) and
-the peak VREF during a wake (624 mV). The real-number model, the sequencer's self-checking
+the peak VREF during a wake (624 mV; 611.5 mV at ss_cold and 668.1 mV at ff_hot). The real-number model, the sequencer's self-checking
 bench and its OpenROAD flow are not built yet, so their rows stand in signoff/pending with
 the drawn core.
 
