@@ -81,7 +81,9 @@ proc trim::deck {codes header netlist analog} {
     set lines [list "R3 code search, codes $codes" \
         ".include $header" ".include $netlist" ".include $analog"]
     lappend lines "* the search is defined at 27 C whatever the corner's temperature" ".temp 27"
-    lappend lines ".option method=gear reltol=1e-4"
+    # abstol as in the other start-up transients: with the default, mismatch sample 28 at tt
+    # stopped on "timestep too small" at an npn while the core started (doc/design_notes.rst)
+    lappend lines ".option method=gear reltol=1e-4 abstol=1e-11"
 
     # supply ramp, then enable
     lappend lines "VSUPPLY VDDA 0 pwl(0 0 1u {vdd})"

@@ -88,6 +88,17 @@ dissipates under 0.2 uW), the transient benches use gear with reltol 1e-4 and ab
 benches limit the step to 2 ns. With reltol 1e-3 the wake bench still stopped at clock edges
 in all but one of the trial runs at tt, so the tighter setting stays despite its cost.
 
+Trim search stopped on one mismatch sample
+------------------------------------------
+
+In the first whole ``make test`` on a clean clone, the trim bench gave no value for mismatch
+sample 28 at tt: its second ngspice run (codes 17 to 19) stopped at 3.36 us, during the
+core's start-up, on "timestep too small" at the npn Q1_1, so the row trimmed_error_mismatch
+ended in an error. The trim decks used gear with reltol 1e-4 but ngspice's default abstol,
+unlike the wake, iq and startup benches. The same deck run again by hand with abstol 1e-11
+finished (VREF 596.19, 599.03 and 601.87 mV at codes 17, 18 and 19), so bench/trim.tcl now
+writes the same options as the other start-up transients.
+
 Wake bench run time
 -------------------
 
