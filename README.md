@@ -33,20 +33,25 @@ follower buffers the tap.
 ## Results
 
 All figures are from the schematic (transistors, kit models, estimated wire loads) in ngspice
-45. Each names the bench and corner of the run that made it, made with
-`signoff sim signoff/crabgap.toml BENCH --corner CORNER`. The whole table, at every corner,
-is what `make test` prints.
+45, from one run: `make test` on a clean clone on 2026-12-25, whose `signoff run` wrote them
+to build/signoff/crabgap/spec/values.csv (SIGNOFF OPEN; the open items are the parts not
+built yet, listed in signoff/pending). Each row names the bench that made it; one bench at
+one corner is `signoff sim signoff/crabgap.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Box TC, 0 to 85 C, mid code (worst supply) | at most 80 ppm/C | 2.7 | 30.4 | 7.5 | tc |
-| Box TC, 30 mismatch samples (worst) | at most 120 ppm/C | 99.2 | | | tc |
-| Error after the R3 code search, 27 C | at most 0.4 % | 0.006 (code 16) | 0.054 (code 15) | 0.23 (code 17) | trim |
-| Line, 1.14 to 1.32 V, 27 C | at most 2 mV | 0.36 | 0.47 | 0.30 | line |
-| PSRR at 10 kHz, 5 pF | at least 40 dB | 45.4 | 43.2 | 46.7 | psrr |
+| Box TC, 0 to 85 C, mid code (worst supply) | at most 80 ppm/C | 2.70 | 15.8 | 7.98 | tc |
+| Box TC, 30 mismatch samples (worst) | at most 120 ppm/C | 99.2 (sample 12) | | | tc |
+| Error after the R3 code search, 27 C | at most 0.4 % | 0.0035 (code 16) | 0.052 (code 15) | 0.23 (code 17) | trim |
+| Error after the R3 code search, 30 mismatch samples (worst) | at most 0.4 % | 0.24 (sample 27) | | | trim |
+| Line, 1.14 to 1.32 V, 27 C | at most 2 mV | 0.37 | 0.47 | 0.30 | line |
+| PSRR at 10 kHz, 5 pF | at least 40 dB | 44.6 | 43.2 | 46.7 | psrr |
 | VREF settled within 0.5 % after PD falls (worse of two wakes) | at most 5 us | 1.76 | 2.02 | 1.56 | wake |
 | READY after PD falls | at most 5 us | 3.93 | 3.93 | 3.92 | wake |
 | VREF at READY against its running DC value | at most 0.5 % | 0.0002 | 0.003 | 0.0001 | wake |
+| VREF at the end of the wake run against its running DC value (project row) | at most 0.5 % | 0.0005 | 0.0009 | 0.00001 | wake |
+| VREF settled within 0.5 % in the second wake, after a short PD (project row) | at most 5 us | 1.74 | 1.95 | 1.56 | wake |
+| ALIVE in the short PD between the two wakes (project row) | -0.05 to 0.1 V | 0.29 mV | 0.26 mV | 0.34 mV | wake |
 | Settled VREF, mid code (row at tt only) | 594 to 606 mV | 599.98 | 602.26 | 598.20 | wake |
 | Supply current, enabled (VDDA and VDDD; row at tt only) | at most 40 uA | 35.7 | | | iq |
 | VDDA current in power-down (row at ff_hot only) | at most 200 nA | 2.7 | | 96.5 | iq |
@@ -54,13 +59,14 @@ is what `make test` prints.
 | PTAT loop phase margin | at least 45 deg | 63.5 | 63.5 | 63.4 | coreloop |
 | CTAT loop phase margin | at least 45 deg | 65.6 | 66.2 | 66.4 | coreloop |
 | VREF 20 us after PD falls, no clock, supply ramped from 0 V | 552 to 648 mV | 600.0 | 602.3 | 598.2 | startup |
-| Noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 150 uV rms | 150.2 | | | noise |
+| Noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 150 uV rms | 150.55 | | | noise |
 
-The sequencer draws 0.17 uA at tt and 0.86 uA at ff_hot once READY has gated its clock (iq,
-seq_ua). The wake bench at tt also prints the core's own settling time (1.97 us to 0.2%) and
-the peak VREF during a wake (624 mV; 611.5 mV at ss_cold and 668.1 mV at ff_hot). The real-number model, the sequencer's self-checking
-bench and its OpenROAD flow are not built yet, so their rows stand in signoff/pending with
-the drawn core.
+The sequencer draws 0.15 uA at tt and 0.86 uA at ff_hot once READY has gated its clock (iq,
+seq_ua). The wake bench also prints the core's own settling time to 0.2% (1.97 us at tt,
+2.21 us at ss_cold, 1.75 us at ff_hot) and the peak VREF during a wake (624 mV at tt,
+611.5 mV at ss_cold, 668.1 mV at ff_hot). The real-number model, the sequencer's
+self-checking bench and its OpenROAD flow are not built yet, so their rows stand in
+signoff/pending with the drawn core.
 
 ## Use
 
