@@ -103,12 +103,13 @@ Wake bench run time
 -------------------
 
 The plan gives the wake bench 90 s at one corner; it takes about 15 minutes of CPU at each
-corner (signoff sim at tt: 15 min 5 s user, ss_cold 15 min 28 s, ff_hot 15 min 54 s). Nearly all of the time goes into evaluating the PSP transistor models: the
-first 1.5 us of the wake deck at tt (ngspice rusage, copied from the signoff sim run folder)
-took 10040 Newton iterations over 2124 accepted timepoints, and matrix loading was 76% of
-the analysis time, about 6.7 ms an iteration for some 1000 transistors, 688 of them in the
-sequencer's std cells. Each 10 MHz clock edge costs some 45 timepoints, because every flop's
-internal nodes switch while the clock runs, in power-down too.
+corner (signoff sim at tt: 15 min 5 s user, ss_cold 15 min 28 s, ff_hot 15 min 54 s). Nearly
+all of the time goes into evaluating the PSP transistor models: the first 1.5 us of the wake
+deck at tt (ngspice rusage, copied from the signoff sim run folder) took 10040 Newton
+iterations over 2124 accepted timepoints, and matrix loading was 76% of the analysis time,
+about 6.7 ms an iteration for some 1000 transistors, 688 of them in the sequencer's std
+cells. Each 10 MHz clock edge costs some 45 timepoints, because every flop's internal nodes
+switch while the clock runs, in power-down too.
 
 Three settings were tried on the same 1.5 us, counting iterations (wall time depends on
 the load): trtol 30 in place of 7 took 7063, reltol 1e-3 took 6520, and trtol 30 with 2 ns
