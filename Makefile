@@ -30,15 +30,18 @@ core:
 	$(TCLSH) circuit/crabgap_core.tcl
 	git diff --exit-code -- circuit/crabgap_core.spice
 
-# Core layout, drawn by Magic; rppd gets its EXTBlock afterwards since Magic leaves it out
-layout: build/layout/crabgap_core.gds
+# Drawn leaves: every layout/crabgap_*.tcl is a Magic script that writes build/layout/NAME.gds.
+# rppd gets its EXTBlock afterwards since Magic leaves it out.
+DRAWN = $(patsubst layout/%.tcl,%,$(wildcard layout/crabgap_*.tcl))
 
-build/layout/crabgap_core.gds: layout/crabgap_core.tcl layout/extblock.py
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/crabgap_core.tcl </dev/null >build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	grep -q "^crabgap_core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.magic.log 2>&1 \
+	  || { tail -20 build/layout/$*.magic.log; exit 1; }
+	grep -q "^$*:" build/layout/$*.magic.log || { tail -20 build/layout/$*.magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # The netlist that both configurations simulate (their extracted key): Magic's extraction as
@@ -65,9 +68,11 @@ doc/crabgap_core_layout.png: build/layout/crabgap_core.gds layout/png.py
 wake: seq
 	$(SIGNOFF) sim signoff/crabgap.toml wake --corner tt
 
-# Own measurement of LU.b and the wide-metal spacing on the drawn core
-rules:
-	$(TCLSH) layout/own_rules.tcl build/layout/crabgap_core.gds crabgap_core
+# Own measurement of LU.b and the wide-metal spacing on every drawn leaf
+rules: layout
+	status=0; for cell in $(DRAWN); do \
+	  $(TCLSH) layout/own_rules.tcl build/layout/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 # Sequencer through the kit's stock OpenROAD flow, with its routing and slack figures
 flow:
@@ -78,7 +83,7 @@ flow:
 # configuration, then what is still open
 test: seq layout pex
 	$(TCLSH) tests/all.tcl
-	$(TCLSH) layout/own_rules.tcl build/layout/crabgap_core.gds crabgap_core
+	$(MAKE) --no-print-directory rules
 	$(TCLSH) tests/seq_spice_test.tcl
 	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -1,41 +1,2 @@
 Crabgap startup: supply ramp from 0 V with PD high, PD falls, no clock, VREF 20 us later
-.include circuit/crabgap_analog.spice
-.include circuit/crabgap.spice
-.include build/crabgap_seq.spice
-
-* every node starts at zero (uic); PD follows VDDD up, so it is high while the supplies ramp
-Vdda vdda 0 pwl(0 0 5u {vdd})
-Vddd vddd 0 pwl(0 0 5u {vddd})
-Vpd pd_src 0 pwl(0 0 5u {vddd} 6u {vddd} 6.001u 0)
-Rpd pd_src pd 1k
-Vlow low 0 0
-Rclk low clk 1k
-Rt0 low t0 1k
-Rt1 low t1 1k
-Rt2 low t2 1k
-Rt3 low t3 1k
-Rt4 vddd t4 1k
-XDUT vdda vddd 0 pd clk t0 t1 t2 t3 t4 VREF READY crabgap
-CL VREF 0 5p
-CR READY 0 10f
-
-.option method=gear reltol=1e-4 abstol=1e-11
-.control
-save v(VREF) v(xdut.ALIVE) v(xdut.KICK) i(Vdda)
-tran 20n 26u uic
-let ia = -i(Vdda)*1e6
-meas tran core_ua avg ia from=25.5u to=26u
-meas tran kick_max max v(xdut.KICK) from=6u to=26u
-meas tran alive_end find v(xdut.ALIVE) at=26u
-echo "core_ua = $&core_ua"
-echo "kick_max_v = $&kick_max"
-if core_ua < 10 | alive_end < 0.6
-  echo "startup: core not running 20 us after PD fell"
-  echo "no row figure while the core is not running (DR-4)"
-  quit 0
-end
-meas tran vref_end find v(VREF) at=26u
-let vref_mv = 1000*vref_end
-echo "vref_mv = $&vref_mv"
-.endc
-.end
+.include bench/startup.inc

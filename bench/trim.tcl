@@ -2,6 +2,8 @@
 
 namespace eval trim {
     variable root [pwd]
+    # leaves that the configuration does not list, as paths from the project's root
+    variable leaves {}
     variable target 0.6
     variable codes 32
     variable first_codes {8 24}
@@ -67,7 +69,7 @@ proc trim::plateau_ends {count} {
     return $ends
 }
 
-proc trim::deck {codes header netlist analog} {
+proc trim::deck {codes header netlist analog {leaves {}}} {
     variable edge_us
     if {![llength $codes]} {
         error "no codes to simulate"
@@ -78,8 +80,11 @@ proc trim::deck {codes header netlist analog} {
     set ends [plateau_ends [llength $codes]]
     set stop [lindex $ends end]
 
-    set lines [list "R3 code search, codes $codes" \
-        ".include $header" ".include $netlist" ".include $analog"]
+    set lines [list "R3 code search, codes $codes" ".include $header" ".include $netlist"]
+    foreach leaf $leaves {
+        lappend lines ".include $leaf"
+    }
+    lappend lines ".include $analog"
     lappend lines "* the search is defined at 27 C whatever the corner's temperature" ".temp 27"
     # abstol as in the other start-up transients: with the default, mismatch sample 28 at tt
     # stopped on "timestep too small" at an npn while the core started (doc/design_notes.rst)
@@ -289,8 +294,13 @@ proc trim::simulate {codes index} {
     set deck [file join $env(SIGNOFF_DIR) trim_$index.sp]
     set log [file join $env(SIGNOFF_DIR) trim_$index.log]
     set channel [open $deck w]
+    variable leaves
+    set paths {}
+    foreach leaf $leaves {
+        lappend paths [file join $root $leaf]
+    }
     puts -nonewline $channel [deck $codes $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-        [file join $root circuit crabgap_analog.spice]]
+        [file join $root circuit crabgap_analog.spice] $paths]
     close $channel
 
     if {[catch {exec ngspice -b $deck >& $log} message]} {
@@ -305,9 +315,10 @@ proc trim::simulate {codes index} {
     return $table
 }
 
-proc trim::main {} {
+proc trim::main {args} {
     global env
     variable root
+    variable leaves $args
     # SPICE_USERINIT_DIR is where ngspice finds signoff's start-up file, which loads
     # the kit's OSDI models and holds ngspice to one thread
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SPICE_USERINIT_DIR} {
@@ -328,7 +339,7 @@ proc trim::main {} {
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    if {[catch trim::main message]} {
+    if {[catch {trim::main {*}$argv} message]} {
         puts stderr "trim: $message"
         exit 1
     }

@@ -1,4 +1,4 @@
-# Adds EXTBlock (111/0) over every rppd, which Magic leaves out.
+# Adds EXTBlock (111/0) over every rppd, which Magic leaves out. A leaf with no rppd is left as it is.
 import sys
 import klayout.db as db
 
@@ -12,6 +12,7 @@ for cell in layout.each_cell():
         cell.shapes(extblock).insert(region)
         covered += region.count()
 if covered == 0:
-    sys.exit("extblock: no rppd in " + sys.argv[1])
+    print("extblock: no rppd in " + sys.argv[1])
+    sys.exit(0)
 layout.write(sys.argv[1])
 print(f"extblock: {covered} rppd cells covered")

@@ -211,6 +211,10 @@ test deck-2 {includes, load and temperature} -body {
     list [regexp {\n\.include header\.spice\n\.include cells\.spice\n\.include analog\.spice\n} $text] \
         [regexp {\nCLOAD VREF 0 5p\n} $text] [regexp {\n\.temp 27\n} $text]
 } -result {1 1 1}
+test deck-2b {leaves outside the configuration come before the level above} -body {
+    set text [trim::deck {16} header.spice cells.spice analog.spice {core.spice ota.spice}]
+    regexp {\n\.include cells\.spice\n\.include core\.spice\n\.include ota\.spice\n\.include analog\.spice\n} $text
+} -result 1
 test deck-3 {last window ends with the run} -body {
     set text [trim::deck {8 24 3} h n a]
     list [regexp {\.tran 10n 36u } $text] [regexp {vref_3 avg v\(VREF\) from=35u to=36u} $text]
