@@ -44,20 +44,30 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	grep -q "^$*:" build/layout/$*.magic.log || { tail -20 build/layout/$*.magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# The netlist that both configurations simulate (their extracted key): Magic's extraction as
-# signoff extract writes it from layout/magic_extract.toml (which has no extracted key), with
-# each rppd body's capacitance moved to its terminals and selft=0 on the npn13G2, as in the
-# schematic (layout/pex.tcl). signoff/crabgap_core.toml's pex check matches it to the schematic.
-pex: build/layout/crabgap_core.pex.spice
+# The netlist that the configurations simulate for a drawn leaf with resistors (its extracted
+# key): Magic's extraction as signoff extract writes it from layout/magic_extract.toml (which
+# has no extracted key), with each resistor body's capacitance moved to its terminals and
+# selft=0 on the npn13G2, as in the schematic (layout/pex.tcl). The body nodes come from our
+# own flat extraction (layout/flat_ext.tcl). crabgap_core.toml's pex check matches the
+# core's to the schematic.
+PEX = crabgap_core
 
-MAGIC_RUN = build/signoff/magic_extract.extract.crabgap_core/cells/crabgap_core
+pex: $(PEX:%=build/layout/%.pex.spice)
 
-build/layout/crabgap_core.pex.spice: build/layout/crabgap_core.gds layout/pex.tcl layout/gds_texts.py layout/magic_extract.toml
-	rm -f $@ build/extracted/crabgap_core.spice
-	$(SIGNOFF) extract layout/magic_extract.toml crabgap_core >build/layout/extract.log 2>&1 \
-	  || { cat build/layout/extract.log; exit 1; }
-	cp build/extracted/crabgap_core.spice build/layout/crabgap_core.magic.spice
-	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) layout/pex.tcl build/layout/crabgap_core.magic.spice $(MAGIC_RUN) $< $@
+.SECONDARY: $(PEX:%=build/layout/%_flat.ext)
+
+build/layout/%_flat.ext: build/layout/%.gds layout/flat_ext.tcl
+	rm -f $@
+	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/flat_ext.tcl </dev/null >build/layout/$*.flat_ext.log 2>&1 \
+	  || { tail -20 build/layout/$*.flat_ext.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/$*.flat_ext.log; exit 1; }
+
+build/layout/%.pex.spice: build/layout/%.gds build/layout/%_flat.ext layout/pex.tcl layout/magic_extract.toml
+	rm -f $@ build/extracted/$*.spice
+	$(SIGNOFF) extract layout/magic_extract.toml $* >build/layout/$*.extract.log 2>&1 \
+	  || { cat build/layout/$*.extract.log; exit 1; }
+	cp build/extracted/$*.spice build/layout/$*.magic.spice
+	$(TCLSH) layout/pex.tcl build/layout/$*.magic.spice build/layout/$*_flat.ext $@
 
 # Picture of the core layout for the docs
 layout-png: doc/crabgap_core_layout.png

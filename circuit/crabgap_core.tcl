@@ -13,6 +13,8 @@ set taps 32
 set cgp_w 14u
 set cgc_w 40u
 set rz_l 240u
+set q1_units 8
+set q2_units 64
 foreach {k v} $argv { set $k $v }
 
 proc mos {name d g s b type w l comment} {
@@ -88,14 +90,14 @@ lappend out "XRGC GCZ GC VSS rppd w=2u l=$::rz_l  ; zero near the VC pole (R2 an
 lappend out ""
 
 # npn array
-lappend out "* Q1: 8 separate instances, since the kit draws mismatch per instance. Self-heating"
+lappend out "* Q1: $q1_units separate instances, since the kit draws mismatch per instance. Self-heating"
 lappend out "* is off (selft=0): each device dissipates under 0.2 uW, and with it on the start-up"
 lappend out "* transient at ss_cold stopped at Q2 with 'timestep too small'."
-for {set k 1} {$k <= 8} {incr k} {
+for {set k 1} {$k <= $q1_units} {incr k} {
     lappend out "XQ1_$k VA VA VSS VSS npn13G2 selft=0"
 }
-lappend out "* Q2: 64 separate instances"
-for {set k 1} {$k <= 64} {incr k} {
+lappend out "* Q2: $q2_units separate instances"
+for {set k 1} {$k <= $q2_units} {incr k} {
     lappend out "XQ2_$k VE2 VE2 VSS VSS npn13G2 selft=0"
 }
 lappend out ""

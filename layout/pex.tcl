@@ -1,23 +1,26 @@
-# pex.tcl: the project's extracted netlist of the drawn core, for simulation.
+# pex.tcl: the project's extracted netlist of a drawn leaf, for simulation.
 #
-# Usage: tclsh layout/pex.tcl MAGIC_NETLIST MAGIC_DIR OUT
+# Usage: tclsh layout/pex.tcl MAGIC_NETLIST FLAT_EXT OUT
 #
-# MAGIC_NETLIST is the netlist that `signoff extract` writes from the drawn core
-# (schematic port order and net names); MAGIC_DIR holds the flat.ext and
-# flat.spice of that same Magic run. Two things change, nothing else:
+# MAGIC_NETLIST is the netlist that `signoff extract` writes from the drawn leaf
+# (schematic port order and net names); FLAT_EXT is Magic's flat extraction of
+# the same GDS (layout/flat_ext.tcl), whose labelled nodes carry their label.
+# Two things change, nothing else:
 #
-# 1. Magic gives each rppd resistor a body node that no device touches: only
-#    coupling capacitors reach it, and the netlist ties it to ground through
-#    1e15 Ohm. 285 such nodes make a transient run about twelve times slower
+# 1. Magic gives each rppd or rhigh resistor a body node that no device touches:
+#    only coupling capacitors reach it, and the netlist ties it to ground through
+#    1e15 Ohm. 285 such nodes made a transient run about twelve times slower
 #    (doc/design_notes.rst, Extracted core runs ten times slower). Each body's
 #    capacitance is moved, half and half, to the two terminals of its resistor,
-#    which is how a lumped model of a distributed resistor carries it. A
-#    capacitor between a body and one of its own terminals is dropped
-#    (it would end on one node); capacitors between the same two nodes are summed.
+#    which is how a lumped model of a distributed resistor carries it. Of a
+#    capacitor between a body and one of its own terminals, the half that lands
+#    on that terminal twice is split again: half across the resistor, half
+#    dropped. Capacitors between the same two nodes are summed.
 # 2. Each npn13G2 gets selft=0, as in the schematic (circuit/crabgap_core.spice).
 #
 # Every input line is read; a line that fits no known form, a body that maps to
-# no floating node, or a name that maps two ways stops the script with an error.
+# no floating node, a label that is no net of the netlist, or a name that maps
+# two ways stops the script with an error.
 
 proc fail {msg} { puts stderr "pex.tcl: $msg"; exit 1 }
 
@@ -47,43 +50,27 @@ proc magic_to_net {name} {
 
 proc size_um {w l} { return [format "w=%.3f l=%.3f" $w $l] }
 
-if {[llength $argv] != 4} { fail "usage: tclsh layout/pex.tcl MAGIC_NETLIST MAGIC_DIR GDS OUT" }
-lassign $argv netlist magic_dir gds out
+if {[llength $argv] != 3} { fail "usage: tclsh layout/pex.tcl MAGIC_NETLIST FLAT_EXT OUT" }
+lassign $argv netlist flat_ext out
 
-# --- resistor bodies and terminals, in Magic's names, from flat.ext
+# --- resistor bodies and terminals, in Magic's names, from the flat .ext
 set bodies {}
-foreach line [read_lines [file join $magic_dir flat.ext]] {
-    if {![string match "device rsubckt rppd *" $line]} continue
+foreach line [read_lines $flat_ext] {
+    if {![regexp {^device rsubckt (rppd|rhigh) } $line -> kind]} continue
     set quoted [regexp -all -inline {"[^"]*"} $line]
-    if {[llength $quoted] != 4} { fail "rppd record with [llength $quoted] nodes: $line" }
+    if {[llength $quoted] != 4} { fail "$kind record with [llength $quoted] nodes: $line" }
     lassign [string map {\" ""} $quoted] sub body t1 t2
-    if {![regexp { w=([0-9]+) l=([0-9]+) } $line -> w l]} { fail "rppd record with no w and l: $line" }
+    if {![regexp { w=([0-9]+) l=([0-9]+) } $line -> w l]} { fail "$kind record with no w and l: $line" }
     # ext units of 5 nm, in um
-    lappend bodies $body $t1 $t2 [size_um [expr {$w * 0.005}] [expr {$l * 0.005}]]
+    lappend bodies $body $t1 $t2 "$kind [size_um [expr {$w * 0.005}] [expr {$l * 0.005}]]"
 }
-if {![llength $bodies]} { fail "no rppd record in [file join $magic_dir flat.ext]" }
+if {![llength $bodies]} { fail "no rppd or rhigh record in $flat_ext" }
 
-# --- Magic's names to the netlist's. signoff renames three kinds of net: a label
-# (labelNx in its flattened GDS; the text of the same place in ours), an unnamed
-# net that stays unnamed (a_X_Y#, as net_X_Y in um), and an unnamed net that the
-# schematic names. The last are found by elimination: a resistor of Magic's whose
-# terminals, so far as they are known, fit one resistor of the netlist only.
-proc texts {gds} {
-    global env
-    set python python3
-    if {[info exists env(PYTHON_EXE)]} { set python $env(PYTHON_EXE) }
-    set here [file dirname [info script]]
-    if {[catch {exec $python [file join $here gds_texts.py] $gds} out]} { fail "gds_texts.py on $gds: $out" }
-    set map {}
-    foreach line [split $out \n] {
-        if {[llength $line] != 5} { fail "gds_texts.py line: $line" }
-        dict lappend map [lrange $line 1 4] [lindex $line 0]
-    }
-    return $map
-}
-set ours [texts $gds]
-set flat [texts [file join $magic_dir flat.gds]]
-
+# --- Magic's names to the netlist's. A labelled node keeps its label, which must be
+# a net of the netlist; an unnamed net that stays unnamed is a_X_Y# there and net_X_Y
+# (in um) here. An unnamed net that the schematic names is found by elimination: a
+# resistor of Magic's whose terminals, so far as they are known, fit one resistor of
+# the netlist only.
 set lines [read_lines $netlist]
 array set known {}
 foreach line $lines {
@@ -97,19 +84,15 @@ foreach line $lines {
 foreach n [regexp -inline -all {\S+} [lindex [lsearch -inline -glob $lines ".subckt *"] 0]] { set known($n) 1 }
 
 array set name {}
-dict for {key strings} $flat {
-    foreach s $strings {
-        if {![regexp {^label[0-9]+x$} $s]} continue
-        if {![dict exists $ours $key]} { fail "label $s at $key has no text in $gds" }
-        set real [lsort -unique [dict get $ours $key]]
-        if {[llength $real] != 1} { fail "label $s at $key stands for [join $real {, }]" }
-        if {[info exists name($s)] && $name($s) ne $real} { fail "label $s stands for $name($s) and $real" }
-        set name($s) [lindex $real 0]
-    }
-}
 proc netname {m} {
     global name known
     if {[info exists name($m)]} { return $name($m) }
+    # a node named only by a port of a flattened device cell (rppd_43PC49_0.R1) is unnamed
+    if {[string first . $m] >= 0} { return "" }
+    if {![regexp {^[aw]_n?[0-9]+_n?[0-9]+#$} $m]} {
+        if {![info exists known($m)]} { fail "label $m of the flat .ext is no net of the netlist" }
+        return $m
+    }
     set n [magic_to_net $m]
     if {$n ne "" && [info exists known($n)]} { return $n }
     return ""
@@ -118,17 +101,17 @@ proc netname {m} {
 # resistors of the netlist: index -> {n1 n2 size}
 set netres {}
 foreach line $lines {
-    if {[regexp {^(X\S+) (\S+) (\S+) \S+ rppd (.*)$} $line -> inst n1 n2 params]} {
+    if {[regexp {^(X\S+) (\S+) (\S+) \S+ (rppd|rhigh) (.*)$} $line -> inst n1 n2 kind params]} {
         if {![regexp {l=([0-9.e+-]+)([munp]?)\M} $params -> l lu] || ![regexp {w=([0-9.e+-]+)([munp]?)\M} $params -> w wu]} {
-            fail "rppd line: $line"
+            fail "$kind line: $line"
         }
         set um {m 1e3 u 1 n 1e-3 p 1e-6 "" 1e6}
-        lappend netres [list $n1 $n2 [size_um [expr {$w * [dict get $um $wu]}] [expr {$l * [dict get $um $lu]}]]]
+        lappend netres [list $n1 $n2 "$kind [size_um [expr {$w * [dict get $um $wu]}] [expr {$l * [dict get $um $lu]}]]"]
     }
 }
-if {[llength $netres] * 4 != [llength $bodies]} { fail "[llength $netres] rppd in $netlist against [expr {[llength $bodies] / 4}] in flat.ext" }
+if {[llength $netres] * 4 != [llength $bodies]} { fail "[llength $netres] resistors in $netlist against [expr {[llength $bodies] / 4}] in $flat_ext" }
 
-# Magic's resistors with their sizes, from flat.ext (w and l in ext units)
+# Magic's resistors with their kinds and sizes
 set open {}
 foreach {body t1 t2 size} $bodies { lappend open [list $body $t1 $t2 $size] }
 set taken [lrepeat [llength $netres] 0]
@@ -161,7 +144,7 @@ for {set pass 0} {[llength $open]} {incr pass} {
         }
     }
     if {[llength $still] == [llength $open]} {
-        fail "[llength $still] resistors of flat.ext fit no single resistor of $netlist, as [lindex $still 0]"
+        fail "[llength $still] resistors of $flat_ext fit no single resistor of $netlist, as [lindex $still 0]"
     }
     set open $still
 }
@@ -193,6 +176,7 @@ set caporder {}
 set body_lines {}
 set moved 0.0
 set dropped 0.0
+set across 0.0
 set total 0.0
 foreach line $lines {
     if {$line eq ""} continue
@@ -210,7 +194,21 @@ foreach line $lines {
         foreach {na wa} [spread $a] {
             foreach {nb wb} [spread $b] {
                 set v [expr {$value * $wa * $wb}]
-                if {$na eq $nb} { set dropped [expr {$dropped + $v}]; continue }
+                if {$na eq $nb} {
+                    # a body and its own terminal: half of this share lies across the resistor
+                    set own {}
+                    if {[info exists share($a)] && ![info exists share($b)] && $b eq $na} { set own $a }
+                    if {[info exists share($b)] && ![info exists share($a)] && $a eq $na} { set own $b }
+                    if {$own ne {}} {
+                        set key [lsort [list [lindex $share($own) 0] [lindex $share($own) 2]]]
+                        if {![info exists cap($key)]} { set cap($key) 0.0; lappend caporder $key }
+                        set cap($key) [expr {$cap($key) + $v / 2.0}]
+                        set across [expr {$across + $v / 2.0}]
+                        set v [expr {$v / 2.0}]
+                    }
+                    set dropped [expr {$dropped + $v}]
+                    continue
+                }
                 set key [lsort [list $na $nb]]
                 if {![info exists cap($key)]} { set cap($key) 0.0; lappend caporder $key }
                 set cap($key) [expr {$cap($key) + $v}]
@@ -230,9 +228,10 @@ foreach line $lines {
 if {[catch {open $out w} f]} { fail "cannot write $out" }
 puts $f "* The project's extracted netlist for simulation."
 puts $f "* Generated by layout/pex.tcl from [file tail $netlist] (signoff extract, Magic) and"
-puts $f "* Magic's flat.ext: rppd body capacitance moved half to each terminal; npn13G2 selft=0."
-puts $f [format "* capacitance read %.4g F, of which %.4g F on resistor bodies; %.4g F dropped (body to own terminal)" \
-    $total $moved $dropped]
+puts $f "* Magic's flat extraction [file tail $flat_ext]: resistor body capacitance moved half to each"
+puts $f "* terminal; npn13G2 selft=0."
+puts $f [format "* capacitance read %.4g F, of which %.4g F on resistor bodies; %.4g F put across resistors and %.4g F dropped (body to own terminal)" \
+    $total $moved $across $dropped]
 set i 0
 foreach line $body_lines {
     if {[string match ".ends*" $line]} {
@@ -244,5 +243,5 @@ foreach line $body_lines {
     puts $f $line
 }
 close $f
-puts [format "pex: %d resistor bodies, %.4g F of %.4g F moved, %.4g F dropped, %d body capacitors, wrote %s" \
-    [expr {[llength $bodies] / 4}] $moved $total $dropped $i $out]
+puts [format "pex: %d resistor bodies, %.4g F of %.4g F moved, %.4g F across resistors, %.4g F dropped, %d body capacitors, wrote %s" \
+    [expr {[llength $bodies] / 4}] $moved $total $across $dropped $i $out]

@@ -10,35 +10,11 @@ set root [file dirname $here]
 set script [file join $root layout pex.tcl]
 set good [file join $here cases pex good]
 set work [file join $root build tests pex]
-source [file join $here cases own_rules layout_gds.tcl]
 
 file delete -force $work
 file mkdir $work
 
-# One GDS of texts (STRING LAYER DATATYPE X Y, in database units of 1 nm)
-proc texts_gds {texts target} {
-    set stamp {0 0 0 0 0 0 0 0 0 0 0 0}
-    set data [layout_gds::record 0002 S 600]
-    append data [layout_gds::record 0102 S12 $stamp]
-    append data [layout_gds::name 0206 pex_case]
-    append data [binary format SuH4 20 0305][layout_gds::real8 1e-3][layout_gds::real8 1e-9]
-    append data [layout_gds::record 0502 S12 $stamp]
-    append data [layout_gds::name 0606 top]
-    foreach {string layer datatype x y} $texts {
-        append data [layout_gds::record 0C00 {}]
-        append data [layout_gds::record 0D02 S $layer]
-        append data [layout_gds::record 1602 S $datatype]
-        append data [layout_gds::record 1003 I2 [list $x $y]]
-        append data [layout_gds::name 1906 $string]
-        append data [layout_gds::record 1100 {}]
-    }
-    append data [layout_gds::record 0700 {}][layout_gds::record 0400 {}]
-    set channel [open $target wb]
-    puts -nonewline $channel $data
-    close $channel
-}
-
-# Magic's flat.ext records of the case's resistors, typed out from resistors.txt
+# Magic's flat extraction records of the case's resistors, typed out from resistors.txt
 proc ext_file {source target} {
     set channel [open $source]
     set lines {"tech ihp-sg13g2" "scale 1000 1 0.5"}
@@ -60,15 +36,6 @@ proc make_case {name {file ""} {map {}}} {
     file mkdir $dir
     file copy -force [file join $::good netlist.spice] $dir
     ext_file [file join $::good resistors.txt] [file join $dir flat.ext]
-    set flat {}
-    set ours {}
-    set channel [open [file join $::good texts.txt]]
-    foreach line [split [read $channel] \n] {
-        if {[llength $line] == 6} { lappend [lindex $line 0] {*}[lrange $line 1 end] }
-    }
-    close $channel
-    texts_gds $flat [file join $dir flat.gds]
-    texts_gds $ours [file join $dir ours.gds]
     if {$file ne ""} {
         set channel [open [file join $dir $file]]
         set text [read $channel]
@@ -83,8 +50,8 @@ proc make_case {name {file ""} {map {}}} {
 # exit status and output of pex.tcl on a case folder
 proc run_pex {dir} {
     set status [catch {
-        exec [info nameofexecutable] $::script [file join $dir netlist.spice] $dir \
-            [file join $dir ours.gds] [file join $dir out.spice] 2>@1
+        exec [info nameofexecutable] $::script [file join $dir netlist.spice] [file join $dir flat.ext] \
+            [file join $dir out.spice] 2>@1
     } output]
     return [list $status $output]
 }
@@ -99,16 +66,16 @@ proc out_lines {dir} {
 test good-1 {the good case runs and reports what it moved} -body {
     set dir [make_case good]
     lassign [run_pex $dir] status output
-    list $status [regexp {2 resistor bodies, 3e-15 F of 6e-15 F moved, 5e-16 F dropped, 5 body capacitors} $output]
+    list $status [regexp {2 resistor bodies, 4e-15 F of 7e-15 F moved, 2.5e-16 F across resistors, 7.5e-16 F dropped, 5 body capacitors} $output]
 } -result {0 1}
 
-test good-2 {each body's capacitance goes half to each terminal of its own resistor} -body {
+test good-2 {each body's capacitance goes half to each terminal of its own resistor, and a quarter of a body-to-own-terminal capacitor across it} -body {
     set caps {}
     foreach line [out_lines [file join $work good]] {
         if {[string match "Cb*" $line]} { lappend caps [lsort [lrange $line 1 2]] [lindex $line 3] }
     }
     lsort -stride 2 $caps
-} -result {{A B} 5e-16 {A MID} 5e-16 {A net_2_n1} 5e-16 {B net_2_n1} 5e-16 {MID net_2_n1} 5e-16}
+} -result {{A B} 5e-16 {A MID} 5e-16 {A net_2_n1} 1.25e-15 {B net_2_n1} 5e-16 {MID net_2_n1} 5e-16}
 
 test good-3 {no body node or Rfloat is left, other capacitors stay, the npn gets selft=0} -body {
     set lines [out_lines [file join $work good]]
@@ -147,11 +114,16 @@ test fail-no-fit {a resistor that fits none of the netlist stops it} -body {
     list $status [string match "*fit no single resistor*" $output]
 } -result {1 1}
 
-test fail-unlabelled {a label of the flattened copy with no text in ours stops it} -body {
-    set dir [make_case unlabelled]
-    texts_gds {A 8 25 1000 -1000} [file join $dir ours.gds]
+test fail-unlabelled {a label of the flat extraction that is no net of the netlist stops it} -body {
+    set dir [make_case unlabelled flat.ext {{"A"} {"AX"}}]
     lassign [run_pex $dir] status output
-    list $status [string match "*label label1x at*has no text*" $output]
+    list $status [string match "*label AX of the flat .ext is no net of the netlist*" $output]
 } -result {1 1}
+
+test device-port-name {a node named by a device cell's own port is taken as unnamed} -body {
+    set dir [make_case device_port flat.ext {{"w_1000_n200#"} {"rppd_43PC49_1.R2"}}]
+    lassign [run_pex $dir] status output
+    list $status [regexp {5 body capacitors} $output]
+} -result {0 1}
 
 cleanupTests

@@ -6,6 +6,7 @@ X2 MID B VSS VSS npn13g2 nx=1
 Cw0 net_1_n1 B 1e-15
 Cw1 net_3_n1 net_1_n1 2e-15
 Cw2 A B 3e-15
+Cw3 net_1_n1 A 1e-15
 Rfloat0 net_1_n1 0 1e15
 Rfloat1 net_3_n1 0 1e15
 .ends top
