@@ -69,11 +69,23 @@ build/layout/%.pex.spice: build/layout/%.gds build/layout/%_flat.ext layout/pex.
 	cp build/extracted/$*.spice build/layout/$*.magic.spice
 	$(TCLSH) layout/pex.tcl build/layout/$*.magic.spice build/layout/$*_flat.ext $@
 
-# Picture of the core layout for the docs
-layout-png: doc/crabgap_core_layout.png
+# Pictures of the drawn leaves for the docs, each sized to its own aspect
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
 doc/crabgap_core_layout.png: build/layout/crabgap_core.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@
+	$(PYTHON_EXE) layout/png.py $< $@ 800 860
+
+doc/crabgap_buf_layout.png: build/layout/crabgap_buf.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 800 320
+
+doc/crabgap_ota_layout.png: build/layout/crabgap_ota.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 600 230
+
+doc/crabgap_startup_layout.png: build/layout/crabgap_startup.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 800 270
+
+doc/crabgap_trim_layout.png: build/layout/crabgap_trim.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 900 140
 
 wake: seq
 	$(SIGNOFF) sim signoff/crabgap.toml wake --corner tt

@@ -21,7 +21,9 @@ CR READY 0 10f
 .option method=gear reltol=1e-4 abstol=1e-11
 .control
 save v(VREF) v(xdut.ALIVE) v(xdut.KICK) i(Vdda)
-tran 20n 26u uic
+* 10 ns step limit: without it the drawn start-up block stopped on "timestep too small" at ss_cold
+* as the core turned on, while small changes of its wiring passed (doc/design_notes.rst)
+tran 20n 26u 0 10n uic
 let ia = -i(Vdda)*1e6
 meas tran core_ua avg ia from=25.5u to=26u
 meas tran kick_max max v(xdut.KICK) from=6u to=26u

@@ -52,11 +52,4 @@ xmpre4 bottom PRE_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.24p ad=0.24p p
 xmpass1 mid PRE VREF VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ passes 0.6 V at 1.14 V supply with xmpass2
 xmpass2 mid PRE_N VREF VDDA sg13_lv_pmos w=8u l=0.13u ng=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ twice xmpass1 for the weaker PMOS
 
-* wire load estimates
-cwire1 stage1 VSS 15f $ estimate, to xm6 and xrz
-cwire2 mirror VSS 5f $ estimate
-cwire3 IB VSS 20f $ estimate, bias line to xmsink
-cwire4 tail VSS 5f $ estimate
-cwire5 VREF VSS 30f $ estimate, output to the divider and the pin
-
 .ends crabgap_buf

@@ -6,15 +6,15 @@ set here [file dirname [file normalize [info script]]]
 
 # ladder, in rppd units (w=2u l=18u, about 2.36 kOhm at tt)
 set r1_units 12
-set r2_units 90
-set body_units 48
+set r2_units 94
+set body_units 50
 set step_parallel 4
 set taps 32
 set cgp_w 14u
-set cgc_w 40u
+set cgc_w 56u
 set rz_l 240u
-set q1_units 8
-set q2_units 64
+set q1_units 16
+set q2_units 128
 foreach {k v} $argv { set $k $v }
 
 proc mos {name d g s b type w l comment} {

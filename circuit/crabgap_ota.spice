@@ -18,6 +18,4 @@ XM7 TAIL EN TAILS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 * power-down: both gate lines to VDDA
 XM8 OUT EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pulls the core's gate line off
 XM9 D1 EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pulls the load's gate line off
-
-CW_OUT OUT VSS 10f  ; estimate, route to the mirror array
 .ends crabgap_ota

@@ -112,11 +112,4 @@ Xgroup1 GROUP1 VTAP COARSE1 COARSE1_N VDDA VSS crabgap_trim_tgate
 Xgroup2 GROUP2 VTAP COARSE2 COARSE2_N VDDA VSS crabgap_trim_tgate
 Xgroup3 GROUP3 VTAP COARSE3 COARSE3_N VDDA VSS crabgap_trim_tgate
 
-* wire loads, estimates
-CW_GROUP0 GROUP0 VSS 3f
-CW_GROUP1 GROUP1 VSS 3f
-CW_GROUP2 GROUP2 VSS 3f
-CW_GROUP3 GROUP3 VSS 3f
-CW_VTAP VTAP VSS 10f
-
 .ends crabgap_trim

@@ -46,12 +46,17 @@ work and has not been made.
      - risk, wake rows pass on a dead core
      - READY also needs the synchronised ALIVE. Every bench with the self-biased core prints
        core_ua and prints no row figure when the core is not running.
-     - every bench; planted fault that kills the core after KICK fails the wake rows.
+     - every bench prints core_ua and no row figure on a dead core. CI's planted fault
+       ota1_enable_swapped (OTA1's enable and its inverse swapped, so the PTAT loop never
+       runs) fails line_regulation, whose bench prints no figure while the core is dead
+       (RV-12).
    * - DR-5
      - R2/R1 of 8.6 leaves out the kit's TNF and tilts VREF by about 166 ppm/C.
      - breaks tc_box
      - R2/R1 is set by the tc sweep (90 to 12 units, 7.5).
-     - tc_box at every corner; planted fault on the R2 count fails tc_box.
+     - tc_box at every corner. CI's planted fault r2_units_miscounted (the generator
+       writes 80 R2 units while the layout keeps 90) fails LVS in crabgap_core.toml
+       (RV-12).
    * - DR-6
      - GC starts at VDDA and OTA2 slews it alone, so the core settles near READY.
      - misses the wake budget

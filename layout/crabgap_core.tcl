@@ -8,24 +8,29 @@ set out build/layout/crabgap_core.gds
 # Resistor array, read left to right, top row first. A is R1, B is R2, C is R3 and d a dummy.
 # Rows 2 and 3 are rows 1 and 0 turned round, so every resistor has its centroid at the middle.
 set resistor_rows {
-    ddCBCCBCACBCCBCCBCCBCCBCBCCBCCACBCCBCBCCBCCBCCBCCBCCBCACBCCBCCBCCBCCBCd
-    dCBCCBCACBCCBCBCCBCCBCCBCCBCACBCCBCCBCBCCBCCBCCBCCBCACBCCBCBCCBCCBCCBCd
-    dCBCCBCCBCCBCBCCBCACBCCBCCBCCBCCBCBCCBCCBCACBCCBCCBCCBCCBCBCCBCACBCCBCd
-    dCBCCBCCBCCBCCBCACBCCBCCBCCBCCBCCBCBCCBCACCBCCBCBCCBCCBCCBCCBCACBCCBCdd
+    dCBCCBCBCCACBCCBCBCCBCCBCCBCCBCBCCACBCBCCBCCBCCBCBCCBCCBCACBCCBCCBCCBCCd
+    dBCBCCBCCBCACBCCBCCBCCBCBCCBCCBCCBCACBCCBCCBCBCCBCCBCCBCACBCCBCBCCBCCBCd
+    dCBCCBCCBCBCCBCACBCCBCCBCCBCBCCBCCBCACBCCBCCBCCBCBCCBCCBCCBCACBCCBCCBCBd
+    dCCBCCBCCBCCBCACBCCBCCBCBCCBCCBCCBCBCACCBCBCCBCCBCCBCCBCBCCBCACCBCBCCBCd
 }
 
-# npn array: 1 is Q1, 2 is Q2, d a dummy with every terminal on VSS
+# npn array: 1 is Q1, 2 is Q2, d a dummy with every terminal on VSS. Q1's 16 units are a
+# block at the centre and Q2's 128 surround them, inside a ring of dummies.
 set npn_rows {
-    ddddddddddd
-    d222222222d
-    d222222222d
-    d222212222d
-    d222111222d
-    d222111222d
-    d222212222d
-    d222222222d
-    d222222222d
-    ddddddddddd
+    dddddddddddddd
+    d222222222222d
+    d222222222222d
+    d222222222222d
+    d222222222222d
+    d222211112222d
+    d222211112222d
+    d222211112222d
+    d222211112222d
+    d222222222222d
+    d222222222222d
+    d222222222222d
+    d222222222222d
+    dddddddddddddd
 }
 
 # PMOS mirror row. A and B are legs A and B, O the PTAT output copies, C leg C and
@@ -179,17 +184,19 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# string ends and stages: R3 is 48 single units to T0, then 31 steps of 4 in parallel
+# string ends and stages: R3 is 50 single units to T0, then 31 steps of 4 in parallel
+set r3_body 50
 set ends {A {VB VE2} B {VC VSS} C {VSS T31}}
 proc stage_of {group index} {
-    if {$group ne "C" || $index < 48} { return [expr {$index + 1}] }
-    return [expr {49 + ($index - 48) / 4}]
+    set body $::r3_body
+    if {$group ne "C" || $index < $body} { return [expr {$index + 1}] }
+    return [expr {$body + 1 + ($index - $body) / 4}]
 }
 proc node_of {group stage last} {
     lassign [dict get $::ends $group] first final
     if {$stage == 0} { return $first }
     if {$stage == $last} { return $final }
-    if {$group eq "C" && $stage >= 48} { return T[expr {$stage - 48}] }
+    if {$group eq "C" && $stage >= $::r3_body} { return T[expr {$stage - $::r3_body}] }
     return R[dict get {A 1 B 2 C 3} $group]_$stage
 }
 
@@ -291,12 +298,13 @@ set cap_bus [expr {$npn_bottom - 2.0}]
 channel caps VDDA $cap_bus GP [expr {$cap_bus - 0.8}] GCZ [expr {$cap_bus - 1.6}] GC [expr {$cap_bus - 2.4}]
 
 # capacitors right of the npn array: top plate to VDDA, bottom plate to the loop node
-foreach {name bottom_net side} {XCGC GCZ 40 XCGP GP 14} {
+set cgc_side 56
+foreach {name bottom_net side} [list XCGC GCZ $cgc_side XCGP GP 14] {
     set half [expr {$side / 2.0 + 0.6}]
     if {$name eq "XCGC"} {
         set xc [expr {$npn_right + 8.0 + $half}]
     } else {
-        set xc [expr {$npn_right + 8.0 + 2 * 20.6 + 8.0 + $half}]
+        set xc [expr {$npn_right + 8.0 + $cgc_side + 1.2 + 8.0 + $half}]
     }
     set yc [expr {$cap_bus + 6.0 + $half}]
     place [device cap_cmim w $side l $side] $xc $yc
@@ -341,7 +349,7 @@ draw_spine VE2
 
 # Checks of the tables
 
-foreach group {A B C} want {12 90 172} {
+foreach group {A B C} want {12 94 174} {
     if {[llength $order($group)] != $want} {
         error "resistor $group has [llength $order($group)] units, not $want"
     }
@@ -361,6 +369,24 @@ foreach group {B C} {
     if {$centroid($group) ne $centroid(A)} {
         error "resistor $group has its centroid at $centroid($group), R1 at $centroid(A)"
     }
+}
+
+foreach letter {1 2} want {16 128} {
+    set sum_x 0.0
+    set sum_y 0.0
+    set n 0
+    for {set row 0} {$row < $npn_count} {incr row} {
+        foreach column [lsearch -all [split [lindex $npn_rows $row] ""] $letter] {
+            set sum_x [expr {$sum_x + $column}]
+            set sum_y [expr {$sum_y + $row}]
+            incr n
+        }
+    }
+    if {$n != $want} { error "npn $letter has $n units, not $want" }
+    set npn_centre($letter) [list [expr {$sum_x / $n}] [expr {$sum_y / $n}]]
+}
+if {$npn_centre(1) ne $npn_centre(2)} {
+    error "Q1 has its centroid at $npn_centre(1), Q2 at $npn_centre(2)"
 }
 
 # the mirror units sit at one pitch, so their centroids compare by position
