@@ -142,9 +142,11 @@ dr3: $(DR3_CORNERS:%=dr3-%)
 $(DR3_CORNERS:%=dr3-%): dr3-%: seq
 	$(TCLSH) corners/crossings.tcl run startup_forced $*
 
-dr8: $(DR8_CODES:%=dr8-%)
-$(DR8_CODES:%=dr8-%): dr8-%: seq
-	$(TCLSH) corners/crossings.tcl run wake ss_cold_code$*
+DR8_CORNERS = $(foreach code,$(DR8_CODES),ss_cold_code$(code) ff_hot_code$(code))
+
+dr8: $(DR8_CORNERS:%=dr8-%)
+$(DR8_CORNERS:%=dr8-%): dr8-%: seq
+	$(TCLSH) corners/crossings.tcl run wake $*
 
 dr9: $(DR9_BENCHES:%=dr9-%)
 $(DR9_BENCHES:%=dr9-%): dr9-%: seq
@@ -157,7 +159,7 @@ MC_JOBS ?= 1
 
 .PHONY: crossings crossings-table wake-crossings dr3 dr8 dr9 mc \
 	$(CROSSING_BENCHES:%=crossings-%) $(WAKE_CROSSINGS:%=wake-crossing-%) \
-	$(DR3_CORNERS:%=dr3-%) $(DR8_CODES:%=dr8-%) $(DR9_BENCHES:%=dr9-%) $(MC_BENCHES:%=mc-%)
+	$(DR3_CORNERS:%=dr3-%) $(DR8_CORNERS:%=dr8-%) $(DR9_BENCHES:%=dr9-%) $(MC_BENCHES:%=mc-%)
 
 mc: $(MC_BENCHES:%=mc-%)
 	$(TCLSH) corners/mc_table.tcl build/mc $(MC_BENCHES)

@@ -19,8 +19,8 @@ if icore_min < 5
 end
 
 * DR-2: output copies against the legs, as in bench/tc.sp
-let legs = (v(xdut.VB) - v(xdut.xcore.VE2))/12 + v(xdut.VC)/90
-let ratio = v(xdut.T31)/55.75/legs
+let legs = (v(xdut.VB) - v(xdut.xcore.VE2))/12 + v(xdut.VC)/94
+let ratio = v(xdut.T31)/57.75/legs
 let copy_ratio_0c = ratio[0]
 let copy_ratio_85c = ratio[17]
 echo "copy_ratio_0c = $&copy_ratio_0c"

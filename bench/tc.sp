@@ -14,9 +14,9 @@ if icore_min < 5
 end
 
 * DR-2: output copies against the legs they copy, from the voltages across R3, R1 and R2
-* in rppd units (55.75, 12 and 90), since the extracted core keeps net names but not device names
-let legs = (v(xdut.VB) - v(xdut.xcore.VE2))/12 + v(xdut.VC)/90
-let ratio = v(xdut.T31)/55.75/legs
+* in rppd units (57.75, 12 and 94), since the extracted core keeps net names but not device names
+let legs = (v(xdut.VB) - v(xdut.xcore.VE2))/12 + v(xdut.VC)/94
+let ratio = v(xdut.T31)/57.75/legs
 let copy_ratio_0c = ratio[0]
 let copy_ratio_85c = ratio[17]
 echo "copy_ratio_0c = $&copy_ratio_0c"

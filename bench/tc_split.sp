@@ -17,7 +17,7 @@ XDUT vdda 0 en kick pre t0 t1 t2 t3 t4 VREF ALIVE crabgap_analog
 CL VREF 0 5p
 
 .nodeset v(xdut.GP)={vdd-0.49} v(xdut.GC)={vdd-0.49} v(xdut.GCZ)={vdd-0.49} v(xdut.GCAS)={vdd-0.63}
-.nodeset v(xdut.VA)=0.63 v(xdut.VB)=0.63 v(xdut.VC)=0.63 v(xdut.T31)=0.64 v(VREF)=0.6 v(xdut.VTAP)=0.6
+.nodeset v(xdut.VA)=0.65 v(xdut.VB)=0.65 v(xdut.VC)=0.65 v(xdut.T31)=0.64 v(VREF)=0.6 v(xdut.VTAP)=0.6
 .option method=gear reltol=1e-4
 
 .control
