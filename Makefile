@@ -101,14 +101,24 @@ flow:
 	mkdir -p build/flow
 	$(TCLSH) flow/crabgap_seq.tcl build/flow
 
-# Script tests, the own rule check of the drawn core, then sign-off of every
-# configuration, then what is still open
+# Script tests, the own rule check of every drawn leaf, then sign-off of every configuration
+# side by side (the leaves' short runs fill the cores that the macro's wakes leave idle),
+# each configuration's output after the other, then what is still open
 test: seq layout pex
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory rules
 	$(TCLSH) tests/seq_spice_test.tcl
-	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	mkdir -p build/test
+	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
+	  { $(SIGNOFF) run $$config >build/test/$$name.log 2>&1; echo $$? >build/test/$$name.status; } & \
+	done; \
+	wait; \
+	status=0; for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
+	  cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
