@@ -90,9 +90,13 @@ meas tran core_err_end_2 avg core_err from=13.5u to=14u
 meas tran vref_end_2 avg v(VREF) from=13.5u to=14u
 meas tran peak_2 max v(VREF) from=8u to=14u
 
-* RV-10: overshoot of the CTAT loop node VC and of T16 over their running values, first wake
-meas tran vc_peak_1 max v(xdut.xanalog.VC) from=1u to=7u
-meas tran t16_peak_1 max v(xdut.xanalog.T16) from=1u to=7u
+* RV-10: overshoot of the CTAT loop node VC and of T16 over their running values in the
+* first wake, once KICK has ended (PRE rises), since the kick itself lifts both for a while
+let half_dd = v(vdda)[0]/2
+meas tran pre_rise_1 when v(xdut.xanalog.PRE)=half_dd rise=1
+let after_kick = pre_rise_1
+meas tran vc_peak_1 max v(xdut.xanalog.VC) from=$&after_kick to=7u
+meas tran t16_peak_1 max v(xdut.xanalog.T16) from=$&after_kick to=7u
 let vc_over_mv = 1000*(vc_peak_1 - v(xref.VC)[0])
 let t16_over_pct = 100*(t16_peak_1 - core_final)/core_final
 echo "vc_over_mv = $&vc_over_mv"

@@ -77,16 +77,6 @@ source layout/draw.tcl
 load crabgap_buf -silent
 set labels {}
 
-# tracks of a channel from y0 on, one pitch apart, upward (1) or downward (-1)
-proc stack {name y0 direction nets} {
-    set k 0
-    foreach net $nets {
-        channel $name $net [expr {$y0 + $direction * $::track_pitch * $k}]
-        incr k
-    }
-    return [expr {$y0 + $direction * $::track_pitch * ($k - 1)}]
-}
-
 # One MOS with its gate contact on top, which goes to the channel above. The left pin
 # always goes down because a short gate's contact sits over it. The right pin goes up
 # only when its net is in up.
@@ -108,14 +98,6 @@ proc mos_row {type x y entries above below {up {}}} {
         set x [expr {$x + $pitch}]
     }
     return $x
-}
-
-proc entries {pattern type} {
-    set list {}
-    foreach letter [split $pattern ""] {
-        lappend list [expr {$letter eq "d" ? $::dummy($type) : $::kind($letter)}]
-    }
-    return $list
 }
 
 # PMOS row: mirror, output stage and switches in one well
@@ -232,32 +214,13 @@ draw_spine $inner
 
 # Checks of the tables
 
-proc centre {pattern letter} {
-    set positions [lsearch -all [split $pattern ""] $letter]
-    return [expr {[tcl::mathop::+ {*}$positions] / double([llength $positions])}]
-}
 if {[centre $pair_row A] != [centre $pair_row B]} {
     error "xm1 has its centroid at [centre $pair_row A], xm2 at [centre $pair_row B]"
 }
 if {[centre $output_row r] != [centre $output_row 6]} {
     error "xmrep has its centroid at [centre $output_row r], xm6 at [centre $output_row 6]"
 }
-foreach pattern {pair_row mirror_row} {
-    set row [set $pattern]
-    if {[string index $row 0] ne "d" || [string index $row end] ne "d"} {
-        error "$pattern has no dummy at each end"
-    }
-}
-
-# every transistor of the netlist drawn at its full width
-set netlist [open circuit/crabgap_buf.spice]
-foreach line [split [read $netlist] \n] {
-    if {![regexp {^(xm\w+) .* sg13_lv_[np]mos w=([0-9.]+)u} $line -> name w]} continue
-    set drawn [expr {[info exists drawn_w($name)] ? $drawn_w($name) : 0.0}]
-    if {abs($drawn - $w) > 1e-6} {
-        error "$name is drawn $drawn um wide, not $w um"
-    }
-}
-close $netlist
+check_end_dummies pair_row mirror_row
+check_widths circuit/crabgap_buf.spice
 
 write_cell crabgap_buf $out

@@ -46,16 +46,6 @@ source layout/draw.tcl
 load crabgap_ota -silent
 set labels {}
 
-# tracks of a channel from y0 on, one pitch apart, upward (1) or downward (-1)
-proc stack {name y0 direction nets} {
-    set k 0
-    foreach net $nets {
-        channel $name $net [expr {$y0 + $direction * $::track_pitch * $k}]
-        incr k
-    }
-    return [expr {$y0 + $direction * $::track_pitch * ($k - 1)}]
-}
-
 # One MOS. A source or drain pin goes to the channel above when its net is in up, else
 # below. A short gate with its contact on top sits over the left pin, which then always
 # goes down.
@@ -78,14 +68,6 @@ proc mos_row {type x y entries above below up} {
         set x [expr {$x + $pitch}]
     }
     return $x
-}
-
-proc entries {pattern type} {
-    set list {}
-    foreach letter [split $pattern ""] {
-        lappend list [expr {$letter eq "d" ? $::dummy($type) : $::kind($letter)}]
-    }
-    return $list
 }
 
 # PMOS row: mirror load and power-down switches in one well. The mirror's gates come
@@ -134,29 +116,10 @@ draw_spine
 
 # Checks of the tables
 
-proc centre {pattern letter} {
-    set positions [lsearch -all [split $pattern ""] $letter]
-    return [expr {[tcl::mathop::+ {*}$positions] / double([llength $positions])}]
-}
 if {[centre $pair_row A] != [centre $pair_row B]} {
     error "XM1 has its centroid at [centre $pair_row A], XM2 at [centre $pair_row B]"
 }
-foreach pattern {pair_row mirror_row} {
-    set row [set $pattern]
-    if {[string index $row 0] ne "d" || [string index $row end] ne "d"} {
-        error "$pattern has no dummy at each end"
-    }
-}
-
-# every transistor of the netlist drawn at its full width
-set netlist [open circuit/crabgap_ota.spice]
-foreach line [split [read $netlist] \n] {
-    if {![regexp {^(XM\w+) .* sg13_lv_[np]mos w=([0-9.]+)u} $line -> name w]} continue
-    set drawn [expr {[info exists drawn_w($name)] ? $drawn_w($name) : 0.0}]
-    if {abs($drawn - $w) > 1e-6} {
-        error "$name is drawn $drawn um wide, not $w um"
-    }
-}
-close $netlist
+check_end_dummies pair_row mirror_row
+check_widths circuit/crabgap_ota.spice
 
 write_cell crabgap_ota $out

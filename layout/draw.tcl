@@ -159,3 +159,52 @@ proc write_cell {name out} {
     gds write $out
     quit -noprompt
 }
+
+# tracks of a channel from y0 on, one pitch apart, upward (1) or downward (-1)
+proc stack {name y0 direction nets} {
+    set k 0
+    foreach net $nets {
+        channel $name $net [expr {$y0 + $direction * $::track_pitch * $k}]
+        incr k
+    }
+    return [expr {$y0 + $direction * $::track_pitch * ($k - 1)}]
+}
+
+# a pattern string as table entries, d for the dummy of the device type
+proc entries {pattern type} {
+    set list {}
+    foreach letter [split $pattern ""] {
+        lappend list [expr {$letter eq "d" ? $::dummy($type) : $::kind($letter)}]
+    }
+    return $list
+}
+
+# centroid of a letter in a pattern, in sites
+proc centre {pattern letter} {
+    set positions [lsearch -all [split $pattern ""] $letter]
+    return [expr {[tcl::mathop::+ {*}$positions] / double([llength $positions])}]
+}
+
+# every pattern starts and ends with a dummy
+proc check_end_dummies {args} {
+    foreach pattern $args {
+        set row [uplevel #0 [list set $pattern]]
+        if {[string index $row 0] ne "d" || [string index $row end] ne "d"} {
+            error "$pattern has no dummy at each end"
+        }
+    }
+}
+
+# every MOS of the netlist drawn at its full width, from the widths that mos_unit adds up
+proc check_widths {netlist_path} {
+    set netlist [open $netlist_path]
+    foreach line [split [read $netlist] \n] {
+        if {![regexp -nocase {^(x\w+) .* sg13_lv_[np]mos w=([0-9.]+)u} $line -> name w]} continue
+        set drawn [expr {[info exists ::drawn_w($name)] ? $::drawn_w($name) : 0.0}]
+        if {abs($drawn - $w) > 1e-6} {
+            close $netlist
+            error "$name is drawn $drawn um wide, not $w um"
+        }
+    }
+    close $netlist
+}
