@@ -43,9 +43,10 @@ CLR VREF_REF 0 5p
 .nodeset v(xref.VA)=0.63 v(xref.VB)=0.63 v(xref.VC)=0.63 v(xref.T31)=0.64 v(VREF_REF)=0.6 v(xref.VTAP)=0.6
 
 * KLU ran this bench 28% faster than the default solver with the same figures to five digits.
-* vntol 1e-7: at code 31 and ss_cold the default stopped on "timestep too small" at node clk
-* as READY rose in the second wake (doc/design_notes.rst, Trim codes 0 and 31 at ss_cold).
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-7 klu
+* vntol 1e-7 and rshunt 1e12 (0.6 pA at 0.6 V on each node): without them the runs at codes 0
+* and 31 stopped on "timestep too small" at a clock edge or at an npn as the core started
+* (doc/design_notes.rst, Trim codes 0 and 31 at ss_cold and ff_hot).
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-7 klu rshunt=1e12
 .control
 save v(VREF) v(READY) v(VREF_REF) v(xdut.xanalog.T16) v(xref.T16) v(xdut.ALIVE) v(xdut.xanalog.PRE) v(vdda) i(Vdda)
 save v(xdut.xanalog.VC) v(xref.VC)
