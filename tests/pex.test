@@ -66,7 +66,7 @@ proc out_lines {dir} {
 test good-1 {the good case runs and reports what it moved} -body {
     set dir [make_case good]
     lassign [run_pex $dir] status output
-    list $status [regexp {2 resistor bodies, 4e-15 F of 7e-15 F moved, 2.5e-16 F across resistors, 7.5e-16 F dropped, 5 body capacitors} $output]
+    list $status [regexp {2 resistor bodies, 4e-15 F of 7e-15 F moved, 2.5e-16 F across resistors, 7.5e-16 F dropped, 5 body capacitors, 1 shorted npn left out} $output]
 } -result {0 1}
 
 test good-2 {each body's capacitance goes half to each terminal of its own resistor, and a quarter of a body-to-own-terminal capacitor across it} -body {
@@ -77,11 +77,11 @@ test good-2 {each body's capacitance goes half to each terminal of its own resis
     lsort -stride 2 $caps
 } -result {{A B} 5e-16 {A MID} 5e-16 {A net_2_n1} 1.25e-15 {B net_2_n1} 5e-16 {MID net_2_n1} 5e-16}
 
-test good-3 {no body node or Rfloat is left, other capacitors stay, the npn gets selft=0} -body {
+test good-3 {no body node or Rfloat is left, other capacitors stay, the npn gets selft=0, the shorted npn goes} -body {
     set lines [out_lines [file join $work good]]
     list [llength [lsearch -all -regexp $lines {net_1_n1|net_3_n1|Rfloat}]] \
-        [lsearch -inline $lines "Cw2 *"] [lsearch -inline $lines "X2 *"]
-} -result {0 {Cw2 A B 3e-15} {X2 MID B VSS VSS npn13g2 nx=1 selft=0}}
+        [lsearch -inline $lines "Cw2 *"] [lsearch -inline $lines "X2 *"] [lsearch -inline $lines "X3 *"]
+} -result {0 {Cw2 A B 3e-15} {X2 MID B VSS VSS npn13g2 nx=1 selft=0} {}}
 
 test fail-missing-ext {a missing flat.ext stops it} -body {
     set dir [make_case missing_ext]

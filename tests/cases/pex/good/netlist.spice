@@ -3,6 +3,7 @@
 X0 A net_2_n1 VSS rppd l=18u w=2u
 X1 net_2_n1 MID VSS rppd l=18u w=2u
 X2 MID B VSS VSS npn13g2 nx=1
+X3 VSS VSS VSS VSS npn13g2 nx=1
 Cw0 net_1_n1 B 1e-15
 Cw1 net_3_n1 net_1_n1 2e-15
 Cw2 A B 3e-15
