@@ -19,4 +19,6 @@ CL VREF 0 5p
 * the self-biased core also has a zero-current state, so start the solver near the running one
 .nodeset v(xdut.GP)={vdd-0.49} v(xdut.GC)={vdd-0.49} v(xdut.GCZ)={vdd-0.49} v(xdut.GCAS)={vdd-0.63}
 .nodeset v(xdut.VA)=0.65 v(xdut.VB)=0.65 v(xdut.VC)=0.65 v(xdut.T31)=0.64 v(VREF)=0.6 v(xdut.VTAP)=0.6
-.option method=gear reltol=1e-4
+* rshunt 1e12 (0.6 pA at 0.6 V on each node) keeps the operating point of mismatch samples
+* whose inner nodes gmin stepping left singular (doc/design_notes.rst)
+.option method=gear reltol=1e-4 rshunt=1e12
