@@ -18,7 +18,9 @@ XDUT vdda vddd 0 pd clk t0 t1 t2 t3 t4 VREF READY crabgap
 CL VREF 0 5p
 CR READY 0 10f
 
-.option method=gear reltol=1e-4 abstol=1e-11
+* rshunt 1e12 as in the wake deck: with the npn dummies left out of the extracted core, ss_cold
+* stopped again on "timestep too small" at an npn of Q2 as the core turned on
+.option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12
 .control
 save v(VREF) v(xdut.ALIVE) v(xdut.KICK) i(Vdda)
 * 10 ns step limit: without it the drawn start-up block stopped on "timestep too small" at ss_cold
