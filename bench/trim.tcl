@@ -88,7 +88,9 @@ proc trim::deck {codes header netlist analog {leaves {}}} {
     lappend lines "* the search is defined at 27 C whatever the corner's temperature" ".temp 27"
     # abstol as in the other start-up transients: with the default, mismatch sample 28 at tt
     # stopped on "timestep too small" at an npn while the core started (doc/design_notes.rst)
-    lappend lines ".option method=gear reltol=1e-4 abstol=1e-11"
+    # rshunt 1e12 as in the wake and start-up decks: without it samples 11, 52 and 94 stopped
+    # on "timestep too small" at an npn of Q2 as the core started
+    lappend lines ".option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12"
 
     # supply ramp, then enable
     lappend lines "VSUPPLY VDDA 0 pwl(0 0 1u {vdd})"

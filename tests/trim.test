@@ -215,6 +215,9 @@ test deck-2b {leaves outside the configuration come before the level above} -bod
     set text [trim::deck {16} header.spice cells.spice analog.spice {core.spice ota.spice}]
     regexp {\n\.include cells\.spice\n\.include core\.spice\n\.include ota\.spice\n\.include analog\.spice\n} $text
 } -result 1
+test deck-2c {the start-up transient's solver options} -body {
+    regexp {\n\.option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12\n} [trim::deck {16} h n a]
+} -result 1
 test deck-3 {last window ends with the run} -body {
     set text [trim::deck {8 24 3} h n a]
     list [regexp {\.tran 10n 36u } $text] [regexp {vref_3 avg v\(VREF\) from=35u to=36u} $text]
