@@ -88,9 +88,9 @@ proc trim::deck {codes header netlist analog {leaves {}}} {
     lappend lines "* the search is defined at 27 C whatever the corner's temperature" ".temp 27"
     # abstol as in the other start-up transients: with the default, mismatch sample 28 at tt
     # stopped on "timestep too small" at an npn while the core started (doc/design_notes.rst)
-    # rshunt 1e12 as in the wake and start-up decks: without it samples 11, 52 and 94 stopped
-    # on "timestep too small" at an npn of Q2 as the core started
-    lappend lines ".option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12"
+    # rshunt 1e12 and vntol 1e-7 as in the wake deck: with either alone some mismatch samples
+    # still stopped on "timestep too small" at an npn of Q2 as the core started
+    lappend lines ".option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 vntol=1e-7"
 
     # supply ramp, then enable
     lappend lines "VSUPPLY VDDA 0 pwl(0 0 1u {vdd})"
@@ -113,9 +113,9 @@ proc trim::deck {codes header netlist analog {leaves {}}} {
 
     lappend lines "XANALOG VDDA 0 EN_IN KICK_IN PRE_IN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF ALIVE crabgap_analog"
     lappend lines "CLOAD VREF 0 5p" "CALIVE ALIVE 0 5f"
-    # 20 ns step limit as in the start-up bench: with 50 ns, mismatch sample 27 at tt
-    # stopped on "timestep too small" at Q1 as the core started
-    lappend lines ".tran 10n ${stop}u 0 20n"
+    # 10 ns step limit as in the start-up bench: with 50 ns, and later with 20 ns, some
+    # mismatch samples at tt stopped on "timestep too small" at an npn as the core started
+    lappend lines ".tran 10n ${stop}u 0 10n"
 
     # last microsecond of each plateau, and one 2 us earlier for settling
     foreach code $codes end $ends {

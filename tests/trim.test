@@ -216,7 +216,7 @@ test deck-2b {leaves outside the configuration come before the level above} -bod
     regexp {\n\.include cells\.spice\n\.include core\.spice\n\.include ota\.spice\n\.include analog\.spice\n} $text
 } -result 1
 test deck-2c {the start-up transient's solver options} -body {
-    regexp {\n\.option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12\n} [trim::deck {16} h n a]
+    regexp {\n\.option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 vntol=1e-7\n} [trim::deck {16} h n a]
 } -result 1
 test deck-3 {last window ends with the run} -body {
     set text [trim::deck {8 24 3} h n a]
