@@ -6,7 +6,7 @@ analog supply of 1.14 to 1.32 V and drives a buffered VREF into up to 5 pF. A sm
 sequencer, clocked at 10 MHz by the chip, wakes it from power-down and raises READY once
 VREF has settled.
 
-The core is a two-current bandgap. An 8:64 npn13G2 pair sets a PTAT current dVBE/R1, a
+The core is a two-current bandgap. A 16:128 npn13G2 pair sets a PTAT current dVBE/R1, a
 second loop sets a CTAT current VBE1/R2, and both are summed in one rppd string R3:
 
 .. code-block:: text
@@ -93,14 +93,16 @@ first.
 Results
 -------
 
-Every figure below comes from one CI run, ``.ci/run`` on a clean clone of commit f7e6798
-(2026-12-26), in which ``signoff run signoff/crabgap.toml`` judged each row and ended
-SIGNOFF PASS. The netlist is
-extracted for the core (the project's netlist of ``make pex``) and schematic, with estimated
-wire loads, for the OTAs, start-up, trim switches, buffer and the sequencer's std cells.
-signoff's own tables call this mix "schematic". A limit marked with one corner is judged
-there alone, and "not run" means that the row's bench does not run at that corner. The
-model and the sequencer's rows follow in their own tables.
+Every figure below comes from one CI run, ``.ci/run`` on a clean clone of commit 2b30dc9
+(2026-12-26), in which ``signoff run`` judged each row and ended SIGNOFF PASS on every
+configuration. All five analog leaves are drawn and simulated as extracted: the core as the
+project's netlist of ``make pex``, the others as signoff extracts them. The wake, supply
+current and start-up benches also run the sequencer as the kit's std-cell transistors, which
+signoff's tables label "schematic"; the other rows are labelled "configured". The rows of a
+leaf's own configuration simulate that leaf extracted and the others as the deck includes
+them. A limit marked with one corner is judged there alone, and "not run" means that the
+row's bench does not run at that corner. The model and the sequencer's rows follow in their
+own tables.
 
 .. list-table::
    :header-rows: 1
@@ -112,47 +114,59 @@ model and the sequencer's rows follow in their own tables.
      - ss_cold
      - ff_hot
      - Bench
-   * - Box TC, 0 to 85 C, mid code, worst of 1.14, 1.2 and 1.32 V
+   * - Box TC, 0 to 85 C, mid code (worst supply)
      - at most 80 ppm/C
-     - 2.53
-     - 16.46
-     - 8.36
+     - 2.68
+     - 16.39
+     - 8.65
      - tc
-   * - Box TC of the core alone, worst supply (crabgap_core.toml)
+   * - Box TC, 30 mismatch samples (worst)
+     - at most 120 ppm/C
+     - 54.21 (sample 7)
+     - not run
+     - not run
+     - tc
+   * - Box TC of the core alone (worst supply, row core_tc_box of crabgap_core.toml)
      - at most 80 ppm/C
-     - 2.53
-     - 16.46
-     - 8.36
+     - 2.60
+     - 16.41
+     - 8.21
      - tc (core deck)
    * - Error after the R3 code search, 27 C
      - at most 0.4 %
-     - 0.0053
-     - 0.0427
-     - 0.2388
+     - 0.0983
+     - 0.1286
+     - 0.1160
+     - trim
+   * - Error after the R3 code search, trim leaf drawn (row trim_trimmed_error of crabgap_trim.toml)
+     - at most 0.4 %
+     - 0.0984
+     - 0.1287
+     - 0.1165
+     - trim (trim config)
+   * - Error after the R3 code search, 30 mismatch samples (worst)
+     - at most 0.4 %
+     - 0.2273 (sample 6)
+     - not run
+     - not run
      - trim
    * - Line, 1.14 to 1.32 V, 27 C
      - at most 2 mV
-     - 0.353
-     - 0.446
-     - 0.281
+     - 0.347
+     - 0.447
+     - 0.270
      - line
    * - PSRR at 10 kHz, 5 pF
      - at least 40 dB
-     - 44.05
-     - 42.62
-     - 46.01
+     - 43.70
+     - 42.12
+     - 45.63
      - psrr
-   * - Settled VREF, mid code
-     - 594 to 606 mV (tt)
-     - 600.03
-     - 602.30
-     - 598.22
-     - wake
-   * - VREF settled within 0.5 % after PD falls, worse of two wakes
+   * - VREF settled within 0.5 % after PD falls (worse of two wakes)
      - at most 5 us
-     - 2.09
-     - 2.28
-     - 1.85
+     - 2.26
+     - 3.20
+     - 2.04
      - wake
    * - READY after PD falls
      - at most 5 us
@@ -162,94 +176,130 @@ model and the sequencer's rows follow in their own tables.
      - wake
    * - VREF at READY against its running DC value
      - at most 0.5 %
-     - 0.0014
-     - 0.0051
-     - 0.0006
-     - wake
-   * - VREF at the end of each wake against its running DC value (SR-1)
-     - at most 0.5 %
+     - 0.0015
+     - 0.0511
      - 0.0005
-     - 0.00005
-     - 0.000005
      - wake
-   * - Settling of the second wake, after 1 us of PD (SR-2)
+   * - VREF at the end of the wake run against its running DC value (project row, SR-1)
+     - at most 0.5 %
+     - 0.000957
+     - 0.000871
+     - 0.000001
+     - wake
+   * - VREF settled within 0.5 % in the second wake, after a short PD (project row, SR-2)
      - at most 5 us
-     - 2.09
-     - 2.28
-     - 1.85
+     - 2.26
+     - 2.13
+     - 2.04
      - wake
-   * - ALIVE during the short PD (SR-2)
-     - -0.05 to 0.1 V
-     - 0.31 mV
-     - 0.26 mV
-     - 0.35 mV
+   * - ALIVE in the short PD between the two wakes (project row, SR-2), mV
+     - -50 to 100 mV
+     - 0.18
+     - 0.16
+     - 0.24
      - wake
-   * - VREF before PRE falls against VDDA/2 (RV-5)
+   * - VREF before PRE falls against VDDA/2 (project row precharge_level, RV-5)
      - at most 5 %
      - 0.63
-     - 2.23
-     - 0.14
+     - 2.17
+     - 0.13
      - wake
-   * - Peak VREF during a wake, before READY (RV-4)
+   * - Peak VREF during a wake, before READY (RV-4; printed, no limit)
      - none
-     - 608.3 mV
-     - 610.1 mV
-     - 665.9 mV
+     - 612.3 mV
+     - 604.6 mV
+     - 660.9 mV
      - wake
-   * - Core settling to 0.2 % after PD falls
+   * - Settled VREF, mid code (row at tt only)
+     - 594 to 606 mV
+     - 596.64
+     - not run
+     - not run
+     - wake
+   * - Supply current, enabled (VDDA and VDDD; row at tt only)
+     - at most 40 uA
+     - 34.99
+     - not run
+     - not run
+     - iq
+   * - VDDA current in power-down (row at ff_hot only)
+     - at most 200 nA
+     - not run
+     - not run
+     - 108.7
+     - iq
+   * - Buffer phase margin, 5 pF, double injection
+     - at least 60 deg
+     - 78.5
+     - 91.8
+     - 72.2
+     - bufloop
+   * - Buffer phase margin, buffer config (row buf_phase_margin of crabgap_buf.toml)
+     - at least 60 deg
+     - 78.5
+     - 91.7
+     - 72.2
+     - bufloop (buffer config)
+   * - PTAT loop phase margin, double injection
+     - at least 45 deg
+     - 83.0
+     - 83.1
+     - 82.6
+     - coreloop
+   * - CTAT loop phase margin, double injection
+     - at least 45 deg
+     - 66.9
+     - 67.7
+     - 67.4
+     - coreloop
+   * - CTAT loop phase margin, OTA config (row ota_ctat_loop_phase_margin of crabgap_ota.toml)
+     - at least 45 deg
+     - 66.8
+     - 67.7
+     - 67.4
+     - coreloop (OTA config)
+   * - VREF 20 us after PD falls, no clock, supply ramped from 0 V
+     - 552 to 648 mV
+     - 596.6
+     - 598.9
+     - 594.8
+     - startup
+   * - VREF 20 us after PD falls, start-up config (row startup_core_startup of crabgap_startup.toml)
+     - 552 to 648 mV
+     - 596.6
+     - 598.9
+     - 594.8
+     - startup (start-up config)
+   * - Noise, 10 Hz to 100 kHz, estimated from .noise (stretch)
+     - at most 150 uV rms
+     - 154.34
+     - not run
+     - not run
+     - noise
+   * - Real-number model against transistors, worst over 0 to 85 C (row model_vs_transistors)
+     - at most 1 mV
+     - 0.0447
+     - 0.0768
+     - 0.0325
+     - model
+   * - Real-number model's box TC, 0 to 85 C (project row model_tc_box, RV-8)
+     - at most 80 ppm/C
+     - 3.59
+     - 18.20
+     - 8.72
+     - model
+   * - Core settled within 0.2 % after PD falls (printed, no limit)
      - none
-     - 2.34 us
-     - 2.54 us
-     - 2.09 us
+     - 2.50 us
+     - 3.38 us
+     - 2.25 us
      - wake
-   * - Supply current enabled, VDDA and VDDD
-     - at most 40 uA (tt)
-     - 35.45
-     - not run
-     - 45.55
-     - iq
-   * - VDDA current in power-down, sequencer excluded
-     - at most 200 nA (ff_hot)
-     - 3.2
-     - not run
-     - 112.5
-     - iq
-   * - Sequencer current after READY (VDDD)
+   * - Sequencer current after READY (VDDD; printed, no limit)
      - none
      - 0.15 uA
      - not run
      - 0.84 uA
      - iq
-   * - Buffer phase margin, 5 pF
-     - at least 60 deg
-     - 80.7
-     - 94.8
-     - 74.4
-     - bufloop
-   * - PTAT loop phase margin
-     - at least 45 deg
-     - 83.9
-     - 83.9
-     - 83.5
-     - coreloop
-   * - CTAT loop phase margin
-     - at least 45 deg
-     - 50.4
-     - 52.2
-     - 49.9
-     - coreloop
-   * - VREF 20 us after PD falls, no clock, supply ramped from 0 V
-     - 552 to 648 mV
-     - 600.0
-     - 602.3
-     - 598.2
-     - startup
-   * - Noise, 10 Hz to 100 kHz, estimated from .noise (stretch)
-     - at most 150 uV rms
-     - 150.31
-     - not run
-     - not run
-     - noise
 
 Model
 -----
@@ -276,29 +326,33 @@ compares it with a separate transistor sweep of the whole analog macro from 0 to
      - ss_cold
      - ff_hot
      - Limit
-   * - Model against transistors, worst over 0 to 85 C (mV), CI run above
-     - 0.061
-     - 0.0725
-     - 0.0309
+   * - Model against transistors, worst over 0 to 85 C (mV)
+     - 0.0447
+     - 0.0768
+     - 0.0325
      - at most 1
    * - Box TC, model (ppm/C)
-     - 3.67
-     - 18.16
-     - 8.48
-     -
+     - 3.59
+     - 18.20
+     - 8.72
+     - at most 80 (model_tc_box)
    * - Box TC, transistors (ppm/C)
-     - 2.44
-     - 15.91
-     - 8.36
+     - 2.48
+     - 16.14
+     - 8.65
      -
    * - Fitted R3/R1 and R3/R2
-     - 4.333, 0.5778
-     - 4.333, 0.5778
-     - 4.334, 0.5778
+     - 4.500, 0.5745
+     - 4.500, 0.5745
+     - 4.500, 0.5745
      -
 
-Records too long for CI come from the model (``make model-records``, 2026-12-26 03:41 to
-03:47 UTC, each corner fitted by its own model bench run):
+The figures of this table are those of the model bench runs of ``make model-records``
+(2026-12-26 11:42 to 11:45 UTC, one ``signoff sim -j 1 signoff/crabgap.toml model`` a
+corner, every leaf drawn); the CI run's own figures are in the results table above.
+
+Records too long for CI come from the model (``make model-records``, the same runs, each
+corner fitted by its own model bench run):
 
 .. list-table::
    :header-rows: 1
@@ -309,34 +363,36 @@ Records too long for CI come from the model (``make model-records``, 2026-12-26 
      - ss_cold
      - ff_hot
    * - VREF at codes 0 and 31 (mV)
-     - 553.89, 643.32
-     - 555.91, 645.69
-     - 552.19, 641.31
+     - 552.47, 638.10
+     - 554.47, 640.43
+     - 550.76, 636.08
    * - Step per code (mV)
-     - 2.885
-     - 2.896
-     - 2.875
+     - 2.762
+     - 2.773
+     - 2.752
    * - Change at code 16 over 1.14 to 1.32 V (mV)
-     - 0.352
-     - 0.445
-     - 0.276
+     - 0.343
+     - 0.446
+     - 0.265
    * - READY after PD falls, both wakes (us)
      - 3.929
      - 3.929
      - 3.929
 
 The model's wake is first order, so it leaves out the 5 to 8 mV excursion that the
-transistors show in the first half microsecond after PRE falls. The planted fault
-r2_units_miscounted (R2 of 80 units in place of 90, on the schematic) moves the fitted R3/R2
-from 0.5778 to 0.6500 and the model's box TC at tt from 3.65 to 173.5 ppm/C
-(doc/design_notes.rst).
+transistors show in the first half microsecond after PRE falls. The model's
+own box TC is held to 80 ppm/C at every corner by the project row model_tc_box. The planted
+fault r1_units_miscounted (R1 of 14 units in place of 12, in the netlist and the layout
+alike, so that LVS still matches) takes it to 219.5, 202.9 and 230.2 ppm/C at tt, ss_cold and
+ff_hot (model bench on a patched copy, 2026-12-26 10:04 UTC), and CI's fault check fails
+that row with it.
 
 Mismatch
 --------
 
-The 300-sample runs of ``make mc`` are on the schematics of commit c0d382b at tt
-(``signoff sim signoff/crabgap.toml BENCH --corner tt --samples 300``, 2026-12-25). CI's
-30 samples, on the extracted core, are the first 30 of the same seeds.
+The 300-sample runs of ``make mc`` are at tt with every leaf drawn (``signoff sim
+signoff/crabgap.toml BENCH --corner tt --samples 300``, 2026-12-26). CI's 30 samples are the
+first 30 of the same seeds, and their worst figures are in the results table above.
 
 .. list-table::
    :header-rows: 1
@@ -348,41 +404,30 @@ The 300-sample runs of ``make mc`` are on the schematics of commit c0d382b at tt
      - Mean
      - Sigma
      - Limit
-   * - Box TC, untrimmed (ppm/C), schematic
+   * - Box TC, untrimmed (ppm/C), 11:23 UTC
      - 300
-     - 122.05 (sample 158)
-     - 25.83
-     - 19.85
-     - at most 120, missed by one sample
-   * - Box TC, untrimmed (ppm/C), extracted core
-     - 30 (CI)
-     - 88.69 (sample 27)
-     -
-     -
+     - 58.83 (sample 31)
+     - 18.75
+     - 13.39
      - at most 120
-   * - Error after trim (%), schematic
-     - 297 of 300
-     - 0.2409 (sample 204)
-     - 0.1227
-     - 0.0678
+   * - Error after trim (%), 11:14 UTC, earlier trim decks
+     - 140 of 147 reached
+     - 0.2260 (sample 6)
+     - 0.1150
+     - 0.0649
      - at most 0.4
-   * - Error after trim (%), extracted core
-     - 30 (CI)
-     - 0.2342 (sample 4)
-     -
-     -
-     - at most 0.4
-   * - PSRR at 10 kHz (dB), schematic
-     - 300
-     - 43.54
-     - 44.63
-     - 0.397
+   * - PSRR at 10 kHz (dB), 10:09 UTC, core with its npn dummies
+     - 299 of 300
+     - 42.61
+     - 43.69
+     - 0.357
      - at least 40
 
-Three trim samples of the 300 (17, 27 and 132) stopped in ngspice during the core's start-up.
-The trim decks now limit their step to 20 ns, with which those three finish, but the
-300-sample run has not been made again. The one box TC sample over 120 ppm/C stays an open
-miss (signoff/pending, tc_box_mismatch_300).
+The box TC's spread was 19.85 ppm/C on the first array of 8 and 64 npn instances (worst
+122.05 ppm/C). The trim and psrr runs were made before the solver options that every trim
+search and operating point now use, and stopped on samples 11, 52 and 94 (trim) and 280
+(psrr). Those decks finish with the committed options, but neither run has been made again
+on 300 samples (signoff/pending, trim_mismatch_300 and psrr_mismatch_300).
 
 Crossings
 ---------
@@ -391,22 +436,62 @@ The short benches (tc, coreloop, bufloop, line, psrr, startup) were also run on 
 schematics at the crossings that the three corners leave out: ss at 0 C and 1.32 V, ff at
 85 C and 1.14 V, ss at 85 C, ff at 0 C, and the passives against the transistors (ss MOS
 with bcs res, cap and hbt, ff MOS with wcs), with the wake at ss_hot and ff_hot_wcs
-(``make crossings`` and ``make wake-crossings``, 2026-12-25). Every row was met there. The
-passives move the box TC the most (22.97 ppm/C at ff_hot_wcs), and PSRR is lowest at
-ss_cold_hv (42.95 dB). The wake at trim code 0 at ss_cold met every row, and at code 31 the
-committed deck stopped in ngspice at the second READY edge (signoff/pending,
-dr8_code31_wake). doc/design_notes.rst, Corners outside CI, has every run.
+(``make crossings`` and ``make wake-crossings``, 2026-12-25), with the first core of 8 and 64
+npn instances and no leaf drawn. Every row was met there. The passives moved the box TC the
+most (22.97 ppm/C at ff_hot_wcs), and PSRR was lowest at ss_cold_hv (42.95 dB). These runs
+have not been repeated on the drawn leaves. The wake at trim codes 0 and 31 at ss_cold and
+ff_hot was run on the drawn leaves (``make dr8``, 2026-12-26 10:52 UTC) and met every wake
+row: VREF settled at 3.20 and 3.19 us at ss_cold and at 2.04 us at ff_hot (codes 0 and 31), READY came at 3.925 us, and VREF was at most 0.051 % from its final value then. doc/design_notes.rst, Corners outside CI, has every run.
 
 Area and layout
 ---------------
 
-Only the core (npn array, resistor ladder and PMOS mirrors) is drawn, in Magic from the
-kit's generators. It measures 65537 um2 (crabgap_core.area_um2 of the CI run above) and
-passes the kit's DRC deck with zero errors and LVS against its schematic. The OTAs,
-start-up, trim switches, buffer and sequencer are not drawn yet.
+Every analog leaf is drawn in Magic from the kit's generators and passes the kit's DRC deck
+with zero errors and LVS against its schematic, each in its own configuration:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Leaf
+     - Area (um2)
+     - Matching
+   * - crabgap_core
+     - 74374
+     - npn 16:128 as a centre block inside a ring of dummies; R1, R2 and R3 of one rppd unit
+       on one centroid; PMOS mirror legs on one centroid
+   * - crabgap_buf
+     - 10781
+     - input pair ABBA with end dummies, mirror side by side with dummies, output stage
+       and its replica on one centroid
+   * - crabgap_trim
+     - 5159
+     - none; 32 tap gates in a row along the tap lines
+   * - crabgap_startup
+     - 3931
+     - none
+   * - crabgap_ota
+     - 1779
+     - input pair ABBA with end dummies, load side by side with dummies; one cell for both
+       loops
+
+The areas are BLOCK.area_um2 of the CI run above. The sequencer is routed by the kit's
+OpenROAD flow but not yet placed with the analog leaves in one macro.
 
 .. image:: crabgap_core_layout.png
    :alt: crabgap_core layout
+
+.. image:: crabgap_buf_layout.png
+   :alt: crabgap_buf layout
+
+.. image:: crabgap_startup_layout.png
+   :alt: crabgap_startup layout
+
+.. image:: crabgap_ota_layout.png
+   :alt: crabgap_ota layout
+
+.. image:: crabgap_trim_layout.png
+   :alt: crabgap_trim layout
 
 Sequencer timing
 ----------------
@@ -458,7 +543,8 @@ Curves
 .. image:: plots/psrr.png
    :alt: PSRR against frequency at tt, ss_cold and ff_hot
 
-The plots are drawn by ``make plots`` (plots/plots.tcl), last run on 2026-12-26 from 04:39
-to 04:49 UTC on the netlists of commit f7e6798, with the model fitted by ``make model-records``
-of the same morning. The lines are the extracted core (tc_curve and psrr_curve decks), the
-points the model.
+The plots are drawn by ``make plots`` (plots/plots.tcl), last run on 2026-12-26 from 11:42 to
+11:53 UTC on the netlists of commit fdae386, every leaf drawn, with the model fitted by the
+``make model-records`` runs above; gnuplot was run again at 12:00 on the same data after the
+axis range and titles of plots/plots.tcl were changed. The lines are the extracted leaves
+(tc_curve and psrr_curve decks), the points the model.

@@ -123,6 +123,16 @@ that the plan aims at.
 On the extracted core the wake takes about twice as long: 29 min 12 s at tt in the CI run of
 commit bd368e5 (2026-12-26, run folder timestamps), against 15 min on the schematic.
 
+The wake deck now runs with KLU, which took it 28 % faster with the same figures to five
+digits, and with vntol 1e-7 and rshunt 1e12 (see "Trim codes 0 and 31 at ss_cold and
+ff_hot"); KLU stays out of the noise bench, where it breaks .noise. With every leaf drawn and
+the sequencer's transistors, the three wakes took 1020, 1013 and 1029 s at tt, ss_cold and
+ff_hot in the clean-clone CI run of commit 785c3cf on eight cores (2026-12-26 11:59 UTC, run
+folder timestamps; its one failure was trim sample 11, mended since), and 1080 to 1114 s in that of commit 24996a1 on two cores. The two wakes
+stay in one bench, since the second must follow a running first one. ``make test`` runs every
+configuration side by side and crabgap.toml lists its long transients first, so they start
+at once and the leaves' short runs fill the other cores.
+
 PRE lost to the buffer at ss_cold
 ---------------------------------
 
@@ -252,6 +262,226 @@ the CTAT loop some margin: 49.9 deg at ff_hot in CI against 54.0 deg on Magic's 
 45 deg the limit. The trim bench on the extracted core now runs as fast as on the schematic,
 and CI took 39.6 minutes on a clean clone of commit bd368e5, of which the three wake runs
 take about 29 (see "Wake bench run time").
+
+Mismatch spread of the box TC set by the npn array
+---------------------------------------------------
+
+On 300 fixed-seed samples at tt the box TC had a standard deviation of 19.9 ppm/C on the
+schematic and 19.0 ppm/C on the drawn core, with one sample at 122.05 ppm/C, and the error
+was PTAT. Before changing anything we checked which term sets it, with 60 to 100 samples of
+tc at tt on schematic copies of the macro (``signoff sim -j 1 signoff/crabgap.toml tc
+--corner tt --samples N``, 2026-12-26 09:04 to 09:25 UTC). The spread of the end-to-end
+slope (VREF at 85 C less VREF at 0 C, over 0.6 V and 85 C) separates the terms better than
+the box, which folds the sign:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Samples
+     - Slope sigma
+     - Box TC sigma
+   * - as it was (Q1 8, Q2 64)
+     - 100
+     - 31.6 ppm/C
+     - 20.0 ppm/C
+   * - npn mismatch off (mm_ok=0 on every npn13G2)
+     - 60
+     - 9.5 ppm/C
+     - 6.1 ppm/C
+   * - OTA input pair of twice the area
+     - 60
+     - 33.8 ppm/C
+     - 21.2 ppm/C
+
+So the npn area factor gives about 30 of the 31.6 ppm/C, and OTA1's offset, the mirrors and
+the resistors together about 9.5. A larger OTA pair does not help and was not kept. The
+array now has Q1 16 and Q2 128 instances, still 8:1, which halves the npn term's variance.
+At the same currents each unit runs at half the density, so VBE1 falls by VT ln 2 and its
+slope steepens. The tc sweep put R2 at 94 units (90 before), and R3's body at 50 units
+(48 before) brings the mid code back to 596.5 mV at tt on the schematic, with a box TC of
+2.55 ppm/C (16.30 at ss_cold and 8.03 at ff_hot). On its 30 CI samples the box TC sigma
+fell from 23.7 to 16.1 ppm/C. Three times the instances (24 and 192) gave 13.8 ppm/C on the
+same 30 seeds, but it wants R2 near 96 units, where whole units of R3 put the mid code at
+594 or 605 mV, the edges of vref_typical, and one sample at 97 units left the buffer's input
+range before R3 was raised. We stayed with the plan's 16 and 128.
+
+The npn array is 14 by 14 sites: Q1's 16 units as a block at the centre, Q2's 128 around
+them and a ring of dummies. The resistor array has four rows of 72 units, rows 2 and 3 the
+reverse of rows 1 and 0, with one dummy at each row end. The layout script stops the build
+when a count or a centroid is wrong, for the npn array as for the resistors and mirrors.
+
+Operating point of one mismatch sample on the larger array
+----------------------------------------------------------
+
+With the npn array at 16 and 128, the first whole run of crabgap.toml (2026-12-26 09:39 UTC)
+gave no tc figure for sample 20 at tt: gmin and source stepping failed at 0 C, the first
+point of the temperature sweep, and so did the transient fallback, with a singular matrix at
+emitters of the core's npn13G2. The same deck converged by gmin stepping once the nodesets of
+VA, VB and VC in bench/analog_rig.inc were moved from 0.63 V to 0.65 V, which is where they
+run at 0 C now that each unit carries half the current (VA is 0.649 V there, from an op of
+the same sample at 0 C). All 30 CI samples then converge by gmin stepping with no fallback
+(``signoff sim -j 8 signoff/crabgap.toml tc --corner tt``, 10:05 UTC, worst 53.36 ppm/C at
+sample 17).
+
+Shorted npn dummies in the extracted core
+-----------------------------------------
+
+The first 300-sample runs on the drawn leaves (``make mc``, 2026-12-26 10:09 UTC) found the
+operating point of tc samples 122, 167 and 271 and of psrr sample 280 only through ngspice's
+transient fallback, or not at all, with singular matrices at inner nodes (baseBI, collCI,
+emitter) of npn13G2 instances whose every terminal is on VSS. These are the 52 dummies of the
+array. Their inner nodes are held only by junctions at zero bias, and the fallback's answers
+were wrong: sample 122 read 129.07 ppm/C and sample 167 102.80 ppm/C. With the dummies taken
+out of the same decks by hand, all four converged by gmin stepping, the tc samples at 48.33,
+52.02 and 22.31 ppm/C and psrr sample 280 at 43.25 dB. layout/pex.tcl now leaves every
+npn13G2 with all terminals on one net out of the core's netlist. They carry no current and
+no signal, and LVS drops them as well, so the pex and LVS checks of crabgap_core.toml pass
+on the new netlist.
+
+The next 300-sample run, on that netlist (started 11:14 UTC), stopped again at tc sample 21:
+gmin and source stepping failed with singular matrices between inner nodes of the resistor
+strings, and the transient fallback had run for six minutes without an answer when it was
+stopped. Taking the dummies out draws every later instance's mismatch differently, so this
+sample is not the one CI had run before. The same deck with ``rshunt=1e12`` converged by gmin
+stepping (7.64 ppm/C), and with the VA, VB and VC nodesets back at 0.63 V it failed as
+before. bench/analog_rig.inc, which tc, line, psrr, noise and the model's transistor sweep
+share, and bench/tc_split.sp now carry ``rshunt=1e12``: 1e12 Ohm from every node to ground,
+0.6 pA at 0.6 V, far below every leakage that a figure of these benches sees.
+
+CTAT loop margin raised by a larger compensation capacitor
+----------------------------------------------------------
+
+The drawn core left the CTAT loop at 49.9 deg at ff_hot, and drawing OTA2 was going to add
+capacitance on GC and VC. At ss_cold the wake showed VC overshooting its final value at the
+end of PRE, which set the wake's settling time. We swept the size of GC's compensation
+capacitor and its zero resistor on the extracted core, by editing both in copies of the
+project's netlist and the schematic (coreloop, ``signoff sim -j 1``, 2026-12-26 09:05 to
+09:08 UTC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - XCGC side, XRGC length
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 40 um, 240 um (as drawn)
+     - 50.4 deg
+     - 52.2 deg
+     - 49.9 deg
+   * - 40 um, 320 um
+     - 51.1 deg
+     - 51.9 deg
+     - 51.7 deg
+   * - 48 um, 240 um
+     - 60.2 deg
+     - 61.6 deg
+     - 60.1 deg
+   * - 56 um, 240 um
+     - 68.3 deg
+     - 68.9 deg
+     - 69.2 deg
+   * - 64 um, 240 um
+     - 74.7 deg
+     - 74.4 deg
+     - 76.9 deg
+
+A longer zero resistor raises the unity-gain frequency along with the zero and gains
+little. XCGC is now 56 um square (4.7 pF) with the same 240 um zero resistor, and with every
+leaf drawn the CTAT loop reads 66.9, 67.7 and 67.4 deg at tt, ss_cold and ff_hot (coreloop,
+``signoff sim -j 1 signoff/crabgap.toml coreloop``, 2026-12-26 09:34 UTC). The PTAT loop
+reads 83.0 to 83.1 deg.
+
+The wake at ss_cold shows what the margin changes. Both runs below take the largest VC and
+T16 from PD falling to the end of the first wake, against the running values of the
+reference copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - VC over its running value
+     - T16 over its running value
+     - VREF settled (0.5 %)
+     - Core settled (0.2 %)
+   * - before: XCGC 40 um, core of commit 79852e7 drawn, other leaves as schematics
+       (``signoff sim -j 1 signoff/crabgap.toml wake --corner ss_cold`` on a copy,
+       2026-12-26 09:35 UTC)
+     - 43.6 mV
+     - 2.80 %
+     - 2.28 us
+     - 2.54 us
+   * - after: XCGC 56 um, npn array 16 and 128, every leaf drawn (``signoff run
+       signoff/crabgap.toml``, 2026-12-26 09:39 to 10:05 UTC)
+     - 19.3 mV
+     - none
+     - 3.24 us
+     - 3.42 us
+
+The overshoot at the end of PRE is gone, but the core now approaches its running value from
+below and more slowly, so VREF settles a microsecond later at ss_cold. That is still 1.8 us
+inside wake_settle's 5 us, and VREF is 0.058 % from its final value when READY rises at
+3.93 us (ready_valid, at most 0.5 %). At tt and ff_hot the wake settles at 2.26 and 2.04 us.
+The bench now takes the largest VC and T16 only after KICK has ended, since at tt and ff_hot
+the bounded kick itself lifts T16 by 14 to 24 % for a while before PRE starts.
+
+Resistor bodies from our own flat extraction
+--------------------------------------------
+
+layout/pex.tcl took the resistor bodies from the flat.ext in signoff's own run folder, which
+is no interface of signoff and may change. ``make pex`` now writes the flat extraction itself
+(layout/flat_ext.tcl: Magic flattens build/layout/crabgap_core.gds and extracts it with
+capacitance only into build/layout/crabgap_core_flat.ext), and keeps ``signoff extract`` for
+the netlist and its match to the schematic. The geometry is the same, so Magic names the
+unnamed nodes the same way in both, and a labelled node now carries its own label, which
+must be a net of the netlist. A node that Magic names only by a port of a flattened device
+cell (rppd_43PC49_0.R1) counts as unnamed and is found by elimination as before. A capacitor
+between a body and one of its own terminals puts half of its share on that terminal twice:
+half of that half now goes across the resistor and the rest is dropped. On the first array
+that kept 37 fF of the 80 fF dropped before (the other 6 fF ran between two bodies that
+share a terminal).
+
+The buffer has resistor bodies too (its zero resistor and the two rhigh halves of the
+precharge divider), but ``make pex`` does not write a netlist for it. None of its inner nets
+carries a label, so every terminal of its three resistors is named only by a device port in
+the flat extraction, and the two equal rhigh halves could not be told apart by elimination
+(pex.tcl stopped on "3 resistors ... fit no single resistor"). Three body nodes are few
+against the core's 289, and with the buffer drawn the wake took about 17 min a corner (see
+"Wake bench run time"), so crabgap.toml and crabgap_buf.toml simulate the buffer as signoff
+extracts it, with its bodies tied to ground through 1e15 Ohm.
+
+Drawing the leaves
+------------------
+
+The OTA, buffer, start-up and trim blocks are drawn like the core, one Magic script each on
+the shared procedures of layout/draw.tcl. Four things went wrong on the way.
+
+Magic writes rhigh without EXTBlock (111/0) and without nSD (7/0), so the buffer's two
+divider halves read back as no resistor and LVS found 0 rhigh against 2. layout/extblock.py
+now copies each rhigh cell's pSD shapes to both layers, as the kit's own rhigh cell has
+them, and the match and DRC are clean with the loop margin unchanged within 0.05 deg.
+
+mos_pins places the source and drain vias where the generator puts the contacts of devices
+about 0.44 um wide and more. On the 0.15 um logic devices of the trim decoder and on the
+narrow start-up devices the contacts sit elsewhere, and a via pad centred there came within
+0.18 um of the gate contact's Metal1. Those scripts place the vias from a table of contact
+positions measured on the generated cells.
+
+In the start-up block the Metal2 stubs that run down from the PMOS row met those that run up
+from the NMOS row in the channel between them. A check in the script now stops the build
+when stubs of different nets touch, and the NMOS row sits half a pitch over.
+
+With the first start-up layout the start-up bench stopped on "timestep too small" at
+ss_cold at an npn of the core while the core turned on, and scaling that extraction's wire
+capacitances by 0.95 or 1.05 moved the stop or removed it, so pass or fail came from the
+solver's step history and not from the circuit. bench/startup.inc now limits the step to
+10 ns, as the trim decks limit theirs to 20 ns, and every such case finished with the same
+602.3 mV. A corner takes about 66 s in place of 32 s. Once the npn dummies were left out of the core's netlist (see
+"Shorted npn dummies in the extracted core") the start-up configuration's clean-clone CI run
+on two cores stopped again at ss_cold, at 7.83 us at an npn of Q2 as the core turned on, and
+the start-up bench now carries rshunt 1e12 as the wake deck does. Both configurations then met
+the row at every corner (598.87 mV at ss_cold, ``signoff sim -j 1``, 2026-12-26 11:56 UTC).
 
 Corners outside CI
 ------------------
@@ -666,27 +896,66 @@ the buffer's replica. We think the GC preset is the cause: it is gated by KICK a
 operation PD resets both flops and the sequencer ends KICK, so only a flop stuck set shows
 this. The circuit was not changed.
 
-Trim codes 0 and 31 at ss_cold (DR-8)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Trim codes 0 and 31 at ss_cold and ff_hot (DR-8, RV-9)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The wake bench takes its code from the parameter trim_code, which the corners ss_cold_code0
-and ss_cold_code31 set (signoff writes a corner's parameters after the deck, and the last
-.param wins). Code 0 met every wake row: settling 2.03 us, READY at 3.93 us, 0.0013 % off at
-READY, with VREF at 555.96 mV. Its project rows were also inside their limits (end error
-6.8e-5 %, second wake settled at 1.98 us, ALIVE at 0.27 mV in power-down, precharge 2.31 %).
+The wake bench takes its code from the parameter trim_code, which the corners ss_cold_code0,
+ss_cold_code31, ff_hot_code0 and ff_hot_code31 set (signoff writes a corner's parameters
+after the deck, and the last .param wins). Every code is legal, so the bench must finish at
+both ends of the trim range. The earlier deck, on the schematic leaves, met every wake row at
+code 0 at ss_cold and stopped at 11.92 us on "timestep too small" at node clk at code 31, as
+READY of the second wake rose (``make dr8``, 2026-12-25 18:54 UTC).
 
-The run at code 31 stopped at 11.92 us with "Timestep too small ... trouble with node clk",
-which is the moment READY of the second wake rises, so signoff took no figure from it and it
-stands in the table as a failed run. Its log shows that the first wake had finished
-normally: settling 2.01 us, READY at 3.93 us, VREF at READY 645.74 mV against 645.73 mV
-running, precharge 2.29 %. These are read from the log and were not judged. The run was not
-repeated with other settings, since the bench is deterministic and its options belong to
-the bench. Like the stalls described under "Floating npn nodes stalled the whole-macro
-transients", this is a convergence failure at a clock edge and stays open. A copy of the
-deck with vntol 1e-7 added, run at 21:23 on the circuit of commit 56f1add (which also holds
-the precharge string at VSS), finished both wakes: settling 2.01 us, READY at 3.93 us,
-0.0012 % off at READY. The committed bench keeps its options until a whole CI run shows what
-vntol costs.
+With every leaf drawn, the attempts at the four corners went as follows (``make dr8`` or the
+same ``signoff sim -j 1`` command on a copy of the project with the one change, one core a
+run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver settings of the wake deck
+     - ss_cold, code 0
+     - ss_cold, code 31
+     - ff_hot, code 0
+     - ff_hot, code 31
+   * - gear, reltol 1e-4, abstol 1e-11, vntol 1e-7, KLU (2026-12-26 10:09 UTC)
+     - met, 3.24 us
+     - stopped at 4.72 us at an npn of Q1
+     - stopped at 7.00 us at node clk, as PD rose
+     - met, 2.04 us
+   * - the same with a 20 ns step limit (10:19 UTC)
+     -
+     - stopped at 1.60 us at node clk
+     -
+     -
+   * - the same without the step limit and with 2 ns clock edges (10:32 UTC)
+     -
+     - stopped at 8.32 us at an npn of Q2, as the second wake began
+     -
+     -
+   * - vntol 1e-7 and KLU with rshunt 1e12 (10:32 UTC)
+     -
+     - met, 3.19 us
+     -
+     -
+   * - the committed deck: vntol 1e-7, KLU, rshunt 1e12 (``make dr8``, 10:52 UTC)
+     - met, 3.20 us
+     - met, 3.19 us
+     - met, 2.04 us
+     - met, 2.04 us
+
+The figures are wake_settle. Each stop fell at a different place, a clock edge or an npn near
+zero current, and a small change elsewhere moved it, so we take these for the solver losing
+its way rather than for a fault of the circuit. With the committed deck every run finished and met
+every wake row and the project's own wake rows: READY at 3.925 us at ss_cold and 3.925 us at
+ff_hot, VREF 0.051 and 0.049 % from its final value at READY at ss_cold (codes 0 and 31) and
+under 0.001 % at ff_hot, the second wake settled at 2.12 to 2.14 us, ALIVE at most 0.24 mV in
+power-down, the precharge within 2.17 % of VDDA/2, and VREF settling at 554.50 and 640.46 mV
+at ss_cold and 550.78 and 636.13 mV at ff_hot (codes 0 and 31). Each run took 1115 to 1146 s
+of one core. rshunt puts 1e12 Ohm from every node to
+ground, 0.6 pA at 0.6 V, which no figure of the bench can see, and it keeps nodes that a
+device at zero current leaves nearly floating from making the matrix singular. The committed
+deck carries it.
 
 Controls from a lower VDDD (DR-9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -702,10 +971,11 @@ Mismatch at tt
 ~~~~~~~~~~~~~~
 
 ``make mc`` runs tc, trim and psrr on 300 fixed-seed mismatch samples at tt, with the
-locked configuration (``signoff sim -j 1 --out build/mc/BENCH signoff/crabgap.toml BENCH
---corner tt --samples 300``, trim and psrr with -j 2), and corners/mc_table.tcl reads each sample's
-figure from its log. The samples are seeds 1 to 300, so the first 30 are those of CI. A
-sample without a figure is listed, never averaged over.
+locked configuration (``signoff sim -j N --out build/mc/BENCH signoff/crabgap.toml BENCH
+--corner tt --samples 300``), and corners/mc_table.tcl reads each sample's figure from its
+log. The samples are seeds 1 to 300, so the first 30 are those of CI. A sample without a
+figure is listed, never averaged over. The runs below have every leaf drawn and the npn
+array at 16 and 128:
 
 .. list-table::
    :header-rows: 1
@@ -722,61 +992,59 @@ sample without a figure is listed, never averaged over.
    * - tc
      - box_ppm (ppm/C)
      - 300
-     - 122.05 (sample 158)
-     - 25.83
-     - 19.85
+     - 58.83 (sample 31)
+     - 18.75
+     - 13.39
      - at most 120 (tc_box_mismatch)
-     - miss, 1 of 300 outside
-     - 2026-12-25 19:27 UTC, ``-j 1``
+     - pass
+     - 2026-12-26 11:23 UTC, ``-j 3``
    * - trim
      - error_pct (%)
-     - 297
-     - 0.2409 (sample 204)
-     - 0.1227
-     - 0.0678
+     - 140 of the 147 reached
+     - 0.2260 (sample 6)
+     - 0.1150
+     - 0.0649
      - at most 0.4 (trimmed_error_mismatch)
-     - run failed, samples 17, 27 and 132
-     - 2026-12-25 19:23 UTC, ``-j 2``
+     - samples 11, 52 and 94 stopped; the run was stopped at 147
+     - 2026-12-26 11:14 UTC, ``-j 3``, the trim decks before their last solver options
    * - psrr
      - psrr_db (dB)
-     - 300
-     - 43.54
-     - 44.63
-     - 0.397
+     - 299
+     - 42.61
+     - 43.69
+     - 0.357
      - at least 40 (psrr_10k)
-     - pass
-     - 2026-12-25 20:36 UTC, ``-j 2``
+     - sample 280 found no operating point
+     - 2026-12-26 10:09 UTC, ``-j 1``, the core with its npn dummies and no rshunt
 
 Sigma is the sample standard deviation. The locked configuration has no sampled row for
 psrr, so signoff judged only the plain tt run there, and the worst sample is compared with
 psrr_10k's limit here.
 
-tc_box_mismatch misses at 300 samples. Sample 158 gives 122.05 ppm/C (VREF 617.97 mV at 0 C
-and 624.20 mV at 85 C, untrimmed), every other sample is inside 120 ppm/C, and the 30
-samples of CI reach 99.79 ppm/C (sample 12). In the sample logs of the same run, the
-untrimmed offset of VREF and its change from 0 to 85 C are correlated (r = 0.64, with
-0.15 mV of change for each mV of offset), which is what an error in the PTAT current
-gives. We think the npn area factor,
-which the kit draws once per npn13G2 instance with a sigma of 10 %, and OTA1's offset set
-this spread through dVBE. The row is held before trim, and the R3 trim moves the level but
-not the slope, so trimming does not help here.
+The tc run is on the committed netlist and decks. The trim and psrr runs are not: each
+showed the convergence failures that the solver options of "Trim codes 0 and 31 at ss_cold
+and ff_hot" and "Shorted npn dummies in the extracted core" mend, and neither has been run
+again on 300 samples with them (signoff/pending, trim_mismatch_300 and psrr_mismatch_300).
+The three stopped trim decks finish with the committed options (samples 11, 52 and 94, one
+deck each by hand, 2026-12-26 12:26 and 12:44 UTC), and so does sample 9, which stopped in a
+CI run with rshunt alone, and CI's 30 trim samples pass.
 
-trimmed_error_mismatch has no value at 300 samples. Samples 17, 27 and 132 stopped with
-"Timestep too small" at the npn Q1_1 between 3.43 and 3.48 us, during the core's start-up,
-although the trim decks already carry the abstol of 1e-11 from "Trim search stopped on one
-mismatch sample". The other 297 samples met 0.4 % (codes 9 to 23 were chosen). Samples 17
-and 27 are among the 30 that ``signoff run`` takes, so the locked row would have ended in an
-error there too. The trim decks now limit the step to 20 ns, with which the three failing
-decks finish (see "Trim search stopped on three of 300 mismatch samples"); the 300-sample
-run has not been made again.
+The box TC's standard deviation is 13.39 ppm/C, against 19.85 ppm/C on the first array's
+schematic (2026-12-25 19:27 UTC, worst 122.05 ppm/C at sample 158, the one sample over
+tc_box_mismatch's 120 ppm/C) and 19.04 ppm/C on its drawn core. Every sample found its
+operating point by gmin stepping, or by source stepping for sample 254, and none through the
+transient fallback (see "Shorted npn dummies in the extracted core"). The row is held before
+trim, and the R3 trim moves the level but not the slope, so trimming does not help here.
 
 Not run
 ~~~~~~~
 
 The trim search was not run at the crossings, since one search takes about 28 s of one core
 with up to five transients. iq was run at ff_hot and ff_hot_vddd_low only, the wake bench
-at ss_hot, ff_hot_wcs and the two DR-8 corners only, and noise at no crossing. The three
-failed trim samples were repeated only as single decks.
+at ss_hot, ff_hot_wcs and the four DR-8 corners only, and noise at no crossing. The
+crossings, DR-3 and DR-9 runs above are those of 2026-12-25, on the first core and the
+schematic leaves; with every leaf drawn only the DR-8 wakes and the mismatch runs were made
+again.
 
 Sequencer bench
 ---------------
@@ -903,3 +1171,20 @@ model --corner CORNER`` (2026-12-26, 03:30 to 03:37 UTC):
 The fitted R3/R2 moves by the ratio 90/80, and the model follows the faulty transistors
 (their box TC was 173.81, 156.09 and 184.80 ppm/C), so the fault shows in the model's
 figures and not in err_mv. On the drawn core it is caught by LVS in crabgap_core.toml.
+
+Planted fault r1_units_miscounted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No fault of CI moved a figure of the model while r2_units_miscounted changed the netlist
+alone (RV-8). r1_units_miscounted gives R1 14 units in place of 12 in the generator and in
+the layout alike: the dummy at the left end of the resistor table's top row and its mirror at
+the right end of the bottom row become R1 units, and the layout script's count is raised to
+match, so the drawn core still matches its netlist and only the figures show the slip. The
+PTAT current falls by a seventh. On a patched copy (``signoff sim -j 1 signoff/crabgap.toml
+model``, 2026-12-26 10:04 UTC) the model's box TC was 219.51, 202.88 and 230.22 ppm/C at tt,
+ss_cold and ff_hot, against 3.59, 18.20 and 8.72 ppm/C without the fault, while
+model_vs_transistors still held (0.062, 0.091 and 0.056 mV), so the model follows the faulty
+transistors. The project row model_tc_box fails at every corner, and CI's fault check names
+that row. A first version that turned two R1 units into dummies instead stopped the model
+bench at ff_hot on a singular matrix in its ladder deck, which the fault check counts as a
+crash and not a catch, so the fault adds units at the row ends instead.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by reading and hand calculation, and
 fixed where a fault could be shown. A second reading of the plan and specification added
 the cases SR-1 to SR-3, and a review of the first landing (the whole macro on the schematic)
-added RV-1 to RV-6. This table keeps each finding with its failing case, its severity,
+added RV-1 to RV-6. A review of the landing that drew the core added RV-7 to RV-12. This
+table keeps each finding with its failing case, its severity,
 the fix and the run that covers it today. "Not yet run" means the run belongs to the corner
 work and has not been made.
 
@@ -164,3 +165,55 @@ work and has not been made.
        tc logs read before the run was stopped), all 30 samples also converge by gmin
        stepping; sample 22 gives 25.7 ppm/C and the worst is 89.1 ppm/C (sample 27). The
        extraction draws its mismatch differently, so its sample 22 is not the same draw.
+   * - RV-7
+     - 300 mismatch samples at tt gave a box TC standard deviation of 19.9 ppm/C on the
+       schematic (worst 122.05 ppm/C, over tc_box_mismatch's 120) and 19.0 ppm/C on the
+       drawn core, with CI's 30 samples passing at 88.7 ppm/C.
+     - little margin on tc_box_mismatch
+     - Runs with the npn mismatch off and with a larger OTA pair showed the npn area factor
+       to give about 30 of the 31.6 ppm/C of slope spread. Q1 and Q2 now have 16 and 128
+       instances, still 8:1, with R2 at 94 units and R3's body at 50 (design notes,
+       Mismatch spread of the box TC set by the npn array).
+     - ``make mc`` on every leaf drawn (box TC at tt, 300 samples, 2026-12-26 11:23 UTC):
+       standard deviation 13.39 ppm/C, mean 18.75, worst 58.83 ppm/C (sample 31), every
+       sample with a figure and none over 120 ppm/C. The 300-sample trim run has not
+       been made with the committed trim decks, whose solver options came after its three
+       stopped samples (signoff/pending, trim_mismatch_300); CI's 30 trim samples pass.
+   * - RV-8
+     - No fault of CI moved a figure of the model.
+     - a required fault missing from CI
+     - The project row model_tc_box holds the real-number model's box TC to 80 ppm/C at
+       every corner. The fault r1_units_miscounted gives R1 14 units in the netlist and
+       the layout alike, so the drawn core still matches.
+     - faults check of signoff/crabgap.toml: the model's box TC goes to 219.5, 202.9 and
+       230.2 ppm/C at tt, ss_cold and ff_hot (signoff sim on a patched copy, 2026-12-26
+       10:04 UTC).
+   * - RV-9
+     - The committed wake bench stopped on "timestep too small" at code 31 at ss_cold.
+     - a legal input that the bench cannot run
+     - The wake bench runs with vntol 1e-7 and KLU.
+     - ``make dr8`` at codes 0 and 31, ss_cold and ff_hot (2026-12-26 10:52 UTC): every
+       run finished and met every wake row, VREF settled at 3.20 and 3.19 us at ss_cold
+       and 2.04 us at ff_hot (design notes, Trim codes 0 and 31 at ss_cold and ff_hot).
+   * - RV-10
+     - The CTAT loop had 49.9 deg at ff_hot before OTA2 was drawn, and at ss_cold VC
+       overshot its final value by about 40 mV as PRE ended.
+     - thin stability margin
+     - GC's compensation capacitor is 56 um square in place of 40 um. With every leaf
+       drawn the CTAT loop has 66.9 to 67.7 deg. At ss_cold VC overshoots by 14.3 mV in
+       place of 43.6 mV and T16 no longer overshoots, but the core approaches its value
+       more slowly, so VREF settles at 3.24 us in place of 2.28 us, inside 5 us (design
+       notes, CTAT loop margin raised by a larger compensation capacitor).
+     - coreloop at every corner in CI; crabgap_ota.toml's row on the drawn OTA.
+   * - RV-11
+     - ``make pex`` read flat.ext from signoff's internal run folder, and dropped 80 fF
+       that ran from resistor bodies to their own terminals.
+     - a build that reads a tool's internals
+     - layout/flat_ext.tcl writes the flat extraction in build/layout, and layout/pex.tcl
+       puts half of each such share across its resistor.
+     - ``make pex`` in the build; tests/pex.test (10 cases).
+   * - RV-12
+     - DR-4 and DR-5 named faults that CI does not run.
+     - the table claimed runs that do not exist
+     - Each now names the fault that CI runs.
+     - this table.

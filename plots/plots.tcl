@@ -105,10 +105,10 @@ set grid
 set key top left maxrows 2
 
 set output '[file join $out vref_temperature.png]'
-set yrange \[597.5:605.5\]
+set yrange \[593.5:602.5\]
 set xlabel 'Temperature (C)'
 set ylabel 'VREF (mV), mid code'
-set title 'VREF against temperature: extracted core (lines) and model (points)'
+set title 'VREF against temperature: extracted leaves (lines) and model (points)'
 plot \\"
 set parts {}
 set colour {tt 1 ss_cold 2 ff_hot 3}
@@ -124,7 +124,7 @@ set logscale x
 set format x '10^{%L}'
 set xlabel 'Frequency (Hz)'
 set ylabel 'PSRR (dB), 5 pF on VREF'
-set title 'Supply rejection at VREF, mid code, extracted core'
+set title 'Supply rejection at VREF, mid code, extracted leaves'
 set key top right
 plot \\"
 set parts {}
@@ -138,7 +138,7 @@ set format x '%g'
 set output '[file join $out wake.png]'
 set xlabel 'Time (us), PD falls at 1 us'
 set ylabel 'V'
-set title 'Wake-up at tt: whole macro, sequencer on transistors, extracted core'
+set title 'Wake-up at tt: whole macro, sequencer on transistors, extracted leaves'
 set key top left
 set yrange \[-0.05:1.3\]
 plot '[file join $runs wake.tt.txt]' using 1:2 with lines lw 2 title 'VREF', \\

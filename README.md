@@ -3,7 +3,7 @@
 Crabgap is a power-gated 600 mV reference macro for IHP SG13G2. It runs from one analog
 supply of 1.14 to 1.32 V, drives a buffered VREF into 5 pF, and is woken by a small
 SystemVerilog sequencer that releases a start-up kick, precharges the output and then raises
-READY. The core is a two-current bandgap: a PTAT current dVBE/R1 from an 8:64 npn13G2 pair
+READY. The core is a two-current bandgap: a PTAT current dVBE/R1 from a 16:128 npn13G2 pair
 and a CTAT current VBE/R2 are summed in one rppd string R3, so
 
     VREF = (R3/R1) * dVBE + (R3/R2) * VBE1
@@ -19,7 +19,7 @@ follower buffers the tap.
   │ crabgap_core                             │           crabgap_buf ──── VREF (5 pF)
   │  cascoded PMOS mirrors: legs A B | C |   │            ^  ^   two-stage Miller
   │  output | bias copies                    │            |  PRE  follower
-  │  npn Q1 (8) : Q2 (64)  R1  R2  R3 string │            |
+  │  npn Q1 (16) : Q2 (128) R1 R2 R3 string  │            |
   └──┬──VA──VB──────VA──VC────────T0..T31────┘            |
      │   │            │            │                      |
   crabgap_ota      crabgap_ota   crabgap_trim ── VTAP ────┘
@@ -33,101 +33,141 @@ follower buffers the tap.
 ## Results
 
 The figures below are from the last complete CI run, `.ci/run` on a clean clone of commit
-f7e6798 on 2026-12-26 (`make build`, then `make test`), which ended `199 passed, 0 failed`
-in 41.8 min of wall time. Its `signoff run signoff/crabgap.toml` wrote them to
-build/signoff/crabgap/spec/values.csv, and both configurations ended SIGNOFF PASS. All are
-ngspice 45 runs with the kit's models, except the model, sequencer and flow rows, which are
-Icarus and OpenROAD runs of the same CI run. doc/datasheet.rst has the same figures with
-the mismatch, crossing and model records and the plots.
+2b30dc9 on 2026-12-26 with an empty HOME (`make build`, then `make test`), which ended
+`210 passed, 0 failed` in 25.6 min of wall time on this machine's eight cores, with SIGNOFF PASS on all
+six configurations. The configurations run side by side, and the three wakes set the length
+(about 17 min each). On two cores (`taskset -c 0,1`) a clean-clone run of commit 24996a1,
+which differs from 2b30dc9 in the solver options of the wake, start-up, trim and DC
+benches, in the npn dummies left out of the core's netlist and in checks of the leaf scripts
+that leave their GDS the same, ended `209 passed, 0 failed`
+in 69.7 min; 2b30dc9 itself was not timed on two cores. signoff wrote the figures to
+build/signoff/CONFIG/spec/values.csv. All are ngspice 45 runs with the kit's models, except
+the model, sequencer and flow rows, which are Icarus and OpenROAD runs of the same CI run.
+doc/datasheet.rst has the same figures with the mismatch, crossing and model records and the
+plots.
 
-Netlists: every row of crabgap.toml simulates the drawn core as extracted (the project's
-netlist of `make pex`, matched to the schematic by the pex check of crabgap_core.toml) with
-the OTAs, start-up, trim switches, buffer and the sequencer's std cells as schematics with
-estimated wire loads. signoff's values.csv labels these rows "schematic", since not every
-block is drawn. Each row names its bench; one bench at one corner is `signoff sim
+Netlists: every row of crabgap.toml simulates all five analog leaves as drawn and extracted.
+The core is the project's netlist of `make pex` (matched to the schematic by the pex check of
+crabgap_core.toml), and the OTA, buffer, start-up and trim leaves are signoff's own
+extractions of their GDS. The wake, supply current and start-up benches also run the
+sequencer as the kit's std-cell transistors from its Yosys netlist, which is not drawn with
+the leaves, so signoff's values.csv labels those rows "schematic" and the others
+"configured" (every listed cell extracted). Each leaf's own configuration judges its row on
+its extraction with the other leaves as the deck includes them (the core as drawn, the
+others as schematics). Each row names its bench; one bench at one corner is `signoff sim
 signoff/crabgap.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Box TC, 0 to 85 C, mid code (worst supply) | at most 80 ppm/C | 2.53 | 16.46 | 8.36 | tc |
-| Box TC, 30 mismatch samples (worst) | at most 120 ppm/C | 88.69 (sample 27) | | | tc |
-| Box TC of the core alone (worst supply, row core_tc_box of crabgap_core.toml) | at most 80 ppm/C | 2.53 | 16.46 | 8.36 | tc (core deck) |
-| Error after the R3 code search, 27 C | at most 0.4 % | 0.0053 | 0.0427 | 0.2388 | trim |
-| Error after the R3 code search, 30 mismatch samples (worst) | at most 0.4 % | 0.2342 (sample 4) | | | trim |
-| Line, 1.14 to 1.32 V, 27 C | at most 2 mV | 0.353 | 0.446 | 0.281 | line |
-| PSRR at 10 kHz, 5 pF | at least 40 dB | 44.05 | 42.62 | 46.01 | psrr |
-| VREF settled within 0.5 % after PD falls (worse of two wakes) | at most 5 us | 2.09 | 2.28 | 1.85 | wake |
+| Box TC, 0 to 85 C, mid code (worst supply) | at most 80 ppm/C | 2.68 | 16.39 | 8.65 | tc |
+| Box TC, 30 mismatch samples (worst) | at most 120 ppm/C | 54.21 (sample 7) |  |  | tc |
+| Box TC of the core alone (worst supply, row core_tc_box of crabgap_core.toml) | at most 80 ppm/C | 2.60 | 16.41 | 8.21 | tc (core deck) |
+| Error after the R3 code search, 27 C | at most 0.4 % | 0.0983 | 0.1286 | 0.1160 | trim |
+| Error after the R3 code search, trim leaf drawn (row trim_trimmed_error of crabgap_trim.toml) | at most 0.4 % | 0.0984 | 0.1287 | 0.1165 | trim (trim config) |
+| Error after the R3 code search, 30 mismatch samples (worst) | at most 0.4 % | 0.2273 (sample 6) |  |  | trim |
+| Line, 1.14 to 1.32 V, 27 C | at most 2 mV | 0.347 | 0.447 | 0.270 | line |
+| PSRR at 10 kHz, 5 pF | at least 40 dB | 43.70 | 42.12 | 45.63 | psrr |
+| VREF settled within 0.5 % after PD falls (worse of two wakes) | at most 5 us | 2.26 | 3.20 | 2.04 | wake |
 | READY after PD falls | at most 5 us | 3.925 | 3.925 | 3.925 | wake |
-| VREF at READY against its running DC value | at most 0.5 % | 0.0014 | 0.0051 | 0.0006 | wake |
-| VREF at the end of the wake run against its running DC value (project row, SR-1) | at most 0.5 % | 0.0005 | 0.00005 | 0.000005 | wake |
-| VREF settled within 0.5 % in the second wake, after a short PD (project row, SR-2) | at most 5 us | 2.09 | 2.28 | 1.85 | wake |
-| ALIVE in the short PD between the two wakes (project row, SR-2) | -0.05 to 0.1 V | 0.31 mV | 0.26 mV | 0.35 mV | wake |
-| VREF before PRE falls against VDDA/2 (project row precharge_level, RV-5) | at most 5 % | 0.63 | 2.23 | 0.14 | wake |
-| Peak VREF during a wake, before READY (RV-4; printed, no limit) | none | 608.3 mV | 610.1 mV | 665.9 mV | wake |
-| Settled VREF, mid code (row at tt only) | 594 to 606 mV | 600.03 | | | wake |
-| Supply current, enabled (VDDA and VDDD; row at tt only) | at most 40 uA | 35.45 | | | iq |
-| VDDA current in power-down (row at ff_hot only) | at most 200 nA | | | 112.5 | iq |
-| Buffer phase margin, 5 pF, double injection | at least 60 deg | 80.7 | 94.8 | 74.4 | bufloop |
-| PTAT loop phase margin, double injection | at least 45 deg | 83.9 | 83.9 | 83.5 | coreloop |
-| CTAT loop phase margin, double injection | at least 45 deg | 50.4 | 52.2 | 49.9 | coreloop |
-| VREF 20 us after PD falls, no clock, supply ramped from 0 V | 552 to 648 mV | 600.0 | 602.3 | 598.2 | startup |
-| Noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 150 uV rms | 150.31 | | | noise |
-| Real-number model against transistors, worst over 0 to 85 C (row model_vs_transistors) | at most 1 mV | 0.061 | 0.0725 | 0.0309 | model |
+| VREF at READY against its running DC value | at most 0.5 % | 0.0015 | 0.0511 | 0.0005 | wake |
+| VREF at the end of the wake run against its running DC value (project row, SR-1) | at most 0.5 % | 0.000957 | 0.000871 | 0.000001 | wake |
+| VREF settled within 0.5 % in the second wake, after a short PD (project row, SR-2) | at most 5 us | 2.26 | 2.13 | 2.04 | wake |
+| ALIVE in the short PD between the two wakes (project row, SR-2), mV | -50 to 100 mV | 0.18 | 0.16 | 0.24 | wake |
+| VREF before PRE falls against VDDA/2 (project row precharge_level, RV-5) | at most 5 % | 0.63 | 2.17 | 0.13 | wake |
+| Peak VREF during a wake, before READY (RV-4; printed, no limit) | none | 612.3 mV | 604.6 mV | 660.9 mV | wake |
+| Settled VREF, mid code (row at tt only) | 594 to 606 mV | 596.64 |  |  | wake |
+| Supply current, enabled (VDDA and VDDD; row at tt only) | at most 40 uA | 34.99 |  |  | iq |
+| VDDA current in power-down (row at ff_hot only) | at most 200 nA |  |  | 108.7 | iq |
+| Buffer phase margin, 5 pF, double injection | at least 60 deg | 78.5 | 91.8 | 72.2 | bufloop |
+| Buffer phase margin, buffer config (row buf_phase_margin of crabgap_buf.toml) | at least 60 deg | 78.5 | 91.7 | 72.2 | bufloop (buffer config) |
+| PTAT loop phase margin, double injection | at least 45 deg | 83.0 | 83.1 | 82.6 | coreloop |
+| CTAT loop phase margin, double injection | at least 45 deg | 66.9 | 67.7 | 67.4 | coreloop |
+| CTAT loop phase margin, OTA config (row ota_ctat_loop_phase_margin of crabgap_ota.toml) | at least 45 deg | 66.8 | 67.7 | 67.4 | coreloop (OTA config) |
+| VREF 20 us after PD falls, no clock, supply ramped from 0 V | 552 to 648 mV | 596.6 | 598.9 | 594.8 | startup |
+| VREF 20 us after PD falls, start-up config (row startup_core_startup of crabgap_startup.toml) | 552 to 648 mV | 596.6 | 598.9 | 594.8 | startup (start-up config) |
+| Noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 150 uV rms | 154.34 |  |  | noise |
+| Real-number model against transistors, worst over 0 to 85 C (row model_vs_transistors) | at most 1 mV | 0.0447 | 0.0768 | 0.0325 | model |
+| Real-number model's box TC, 0 to 85 C (project row model_tc_box, RV-8) | at most 80 ppm/C | 3.59 | 18.20 | 8.72 | model |
 | Sequencer bench failures, of 43 checks (Icarus, RTL and model) | none | 0 | | | seq |
 | Sequencer outputs unknown after reset (Icarus) | none | 0 | | | seq |
 | Sequencer flow: violations after routing, 5 % derate | none | 0 | | | flow |
 | Sequencer flow: worst setup and hold slack, slow corner | at least 0 ns | 8.777, 0.418 | | | flow |
 | Sequencer flow: worst setup and hold slack, fast corner | at least 0 ns | 9.478, 0.146 | | | flow |
 
-The wake bench also printed the core's own settling time to 0.2 % (2.34 us at tt, 2.54 us
-at ss_cold, 2.09 us at ff_hot), and the sequencer draws 0.15 uA at tt and 0.84 uA at ff_hot
-once READY has gated its clock (iq, seq_ua). The planted circuit fault ota1_enable_swapped
-was caught by line_regulation, the logic fault alive_drop_holds_count by the sequencer
-bench, and the two layout faults of crabgap_core.toml by LVS. The noise stretch row is
-0.31 uV over its goal and gates nothing (signoff/pending).
+The wake bench also printed the core's own settling time to 0.2 % (2.50 us, 3.38 us, 2.25 us at tt,
+ss_cold and ff_hot), and the sequencer draws 0.15 uA, 0.84 uA at tt and ff_hot once READY has gated
+its clock (iq, seq_ua). The planted circuit faults were caught as planned:
+ota1_enable_swapped by line_regulation and r1_units_miscounted by the model's own TC row
+model_tc_box, the logic fault alive_drop_holds_count by the sequencer bench, and the layout
+fault leg_b_drain_on_va and the netlist fault r2_units_miscounted of crabgap_core.toml by
+LVS. The noise stretch row is 154.34 uV, over its 150 uV goal, and gates nothing
+(signoff/pending).
 
-On the schematic core (coreloop at commit a0fa23c, with the loaded break of RV-3), the CTAT
-loop margin was 58.9 to 59.8 deg; the drawn core's wiring and resistor
-bodies on VC and GC take it to 49.9 deg at ff_hot, still inside its 45 deg. The crossings,
-the review cases DR-3, DR-8 and DR-9 and the 300-sample mismatch runs (on the schematic) are
-tabulated in doc/design_notes.rst, Corners outside CI, with their misses.
+The CTAT loop margin rose from 49.9 to 66.9 deg (RV-10) with a larger compensation capacitor
+on GC, and the npn array's 16 and 128 instances took the standard deviation of the box TC
+over 300 mismatch samples from 19.9 to 13.39 ppm/C (RV-7, `make mc`). The crossings, the
+review cases DR-3, DR-8 and DR-9 and the mismatch runs are tabulated in doc/design_notes.rst,
+Corners outside CI, with what was not run again on the drawn leaves.
 
 ## Layout
 
-Only the core is drawn (layout/crabgap_core.tcl, a Magic script run by `make layout`). It
-places every device of circuit/crabgap_core.spice from the kit's generators, takes the
-npn13G2 from the kit's own GDS, and wires them with straight straps. Its pattern tables
-give the matching:
+Every analog leaf is drawn by a short Magic script in layout/ (crabgap_core.tcl, crabgap_ota.tcl,
+crabgap_buf.tcl, crabgap_startup.tcl and crabgap_trim.tcl), run headless by `make layout`. Each
+places the devices of its netlist from the kit's generators, the npn13G2 from the kit's own GDS,
+and wires them with straight straps on the shared procedures of layout/draw.tcl. The matching is
+written as pattern tables, and each script stops the build when a table's unit count or
+centroid is wrong:
 
-| Array | Pattern |
+| Leaf | Pattern |
 |---|---|
-| npn | 10 x 11 sites: Q1's 8 units in a cross at the centre, Q2's 64 around them, a ring of dummies on VSS, substrate ties between the rows |
-| rppd | 4 rows of 71 identical 2 x 18 um units (R1 12, R2 90, R3 172), rows 2 and 3 the reverse of rows 1 and 0 so that R1, R2 and R3 share one centroid, dummies at both ends of each row |
-| PMOS mirrors | one row `dABCXOXdCOCXBAd`: legs A and B, the PTAT copies (O), leg C and the CTAT copies (X) share one centroid, with dummies (d); the bias copies follow |
+| crabgap_core, npn | 14 x 14 sites: Q1's 16 units as a block at the centre, Q2's 128 around them, a ring of dummies on VSS, substrate ties between the rows |
+| crabgap_core, rppd | 4 rows of 72 identical 2 x 18 um units (R1 12, R2 94, R3 174), rows 2 and 3 the reverse of rows 1 and 0 so that R1, R2 and R3 share one centroid, a dummy at both ends of each row |
+| crabgap_core, PMOS mirrors | one row `dABCXOXdCOCXBAd`: legs A and B, the PTAT copies (O), leg C and the CTAT copies (X) share one centroid, with dummies (d); the bias copies follow |
+| crabgap_ota | input pair `dABBAABBAd` with a dummy finger at each end, load `d34d` side by side; one cell for both loops |
+| crabgap_buf | input pair `dABBAABBAd`, mirror `d34d`, output stage and its replica `66666rrrrr66666` in one row, Cc one cmim, the divider's two rhigh halves side by side |
+| crabgap_startup | one PMOS and one NMOS row; the detector at the end where IB_DET enters |
+| crabgap_trim | the decoder, then the four group switches beside VTAP, then the 32 tap gates in a row along the tap lines |
 
-The script stops the build when a table's unit count or centroid is wrong. The core measures
-65537 um2 (crabgap_core.area_um2 of the CI run above). signoff/crabgap_core.toml
-signs it off alone (zero DRC errors, LVS match, core_tc_box on the extraction at every
-corner), and `make rules` measures LU.b and the wide-metal spacing with the project's own
-deck. Magic's extraction leaves each rppd body as a node that only capacitors reach, which
-made the transient benches about twelve times slower, so both configurations simulate the
-project's netlist of `make pex`, in which that capacitance sits on the resistor's terminals
-(doc/design_notes.rst, Extracted core runs ten times slower).
+| Leaf | Area (um2) | Own configuration and its row on the extraction |
+|---|---|---|
+| crabgap_core | 74374 | signoff/crabgap_core.toml, core_tc_box |
+| crabgap_ota | 1779 | signoff/crabgap_ota.toml, ota_ctat_loop_phase_margin |
+| crabgap_buf | 10781 | signoff/crabgap_buf.toml, buf_phase_margin |
+| crabgap_startup | 3931 | signoff/crabgap_startup.toml, startup_core_startup |
+| crabgap_trim | 5159 | signoff/crabgap_trim.toml, trim_trimmed_error |
+
+The areas are BLOCK.area_um2 of the CI run above. Each leaf's own configuration signs it off
+alone (zero DRC errors, LVS match, its row on the extraction at every corner), and `make
+rules` measures LU.b and the wide-metal spacing on every drawn GDS with the project's own
+deck. Magic's extraction leaves each resistor body as a node that only capacitors reach,
+which made the transient benches about twelve times slower with the core's 289 bodies, so
+the core is simulated as the project's netlist of `make pex`, in which that capacitance sits
+on the resistor's terminals (doc/design_notes.rst, Extracted core runs ten times slower).
+The buffer has three bodies against the core's 289 and is simulated as signoff extracts it
+(doc/design_notes.rst, Resistor bodies from our own flat extraction).
 
 ![crabgap_core layout](doc/crabgap_core_layout.png)
+
+![crabgap_buf layout](doc/crabgap_buf_layout.png)
+
+![crabgap_startup layout](doc/crabgap_startup_layout.png)
+
+![crabgap_ota layout](doc/crabgap_ota_layout.png)
+
+![crabgap_trim layout](doc/crabgap_trim_layout.png)
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | Builds everything (as `make build`), then runs the typical wake-up bench |
-| `make build` | Synthesises the sequencer to kit std cells (build/crabgap_seq.spice), checks the core netlist against its generator, draws and extracts the core, with no simulation; CI builds with it |
-| `make test` | Runs the script tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
-| `make layout` | Draws the core in Magic and writes build/layout/crabgap_core.gds (part of `make build`); `make layout-png` redraws doc/crabgap_core_layout.png |
-| `make pex` | Writes the netlist of the drawn core that signoff/crabgap.toml simulates (build/layout/crabgap_core.pex.spice, part of `make build`): Magic's extraction through `signoff extract`, with each rppd body's capacitance moved to its terminals and selft=0 on the npn13G2 (layout/pex.tcl) |
-| `make rules` | Measures LU.b and the wide-metal spacing rules on build/layout/crabgap_core.gds with the project's own KLayout deck (layout/own_rules.tcl); `make test` runs it too |
+| `make build` | Synthesises the sequencer to kit std cells (build/crabgap_seq.spice), checks the core netlist against its generator, draws every leaf and writes the core's netlist for simulation, with no simulation; CI builds with it |
+| `make test` | Runs the script tests and the own rules, then `signoff run` on each configuration in signoff/ side by side, then prints signoff/pending |
+| `make layout` | Draws every leaf in Magic and writes build/layout/LEAF.gds (part of `make build`); `make layout-png` redraws the pictures doc/LEAF_layout.png |
+| `make pex` | Writes the netlist of the drawn core that the configurations simulate (build/layout/crabgap_core.pex.spice, part of `make build`): Magic's extraction through `signoff extract`, with each resistor body's capacitance moved to its terminals (the bodies from our own flat extraction, layout/flat_ext.tcl) and selft=0 on the npn13G2 (layout/pex.tcl) |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on every drawn leaf's GDS with the project's own KLayout deck (layout/own_rules.tcl); `make test` runs it too |
 | `make crossings`, `make wake-crossings` | Runs the short benches (and the wake at two) at the crossings of process, supply and temperature that CI does not run (corners/crabgap_crossings.toml) |
-| `make dr3`, `make dr8`, `make dr9` | Runs the review cases outside CI: stuck KICK and PRE flops, codes 0 and 31 at ss_cold, controls from a lower VDDD |
+| `make dr3`, `make dr8`, `make dr9` | Runs the review cases outside CI: stuck KICK and PRE flops, codes 0 and 31 at ss_cold and ff_hot, controls from a lower VDDD |
 | `make mc` | Runs tc, trim and psrr on 300 mismatch samples at tt and prints worst, mean and sigma |
 | `make plots` | Redraws the datasheet's plots in doc/plots from the extracted core and the model (installs gnuplot-nox if it is missing) |
 | `signoff sim signoff/crabgap.toml seq` | Runs the sequencer's self-checking bench around the real-number model and its reset test in Icarus (bench/seq.tcl), as `signoff run` does |
@@ -164,8 +204,8 @@ SG13G2 kit under `$PDK_ROOT`.
 | flow/ | the sequencer's ORFS script, its config.mk and SDC |
 | plots/ | the decks and configuration that draw the datasheet's curves, and their generator plots.tcl |
 | bench/ | ngspice decks, one per bench, the trim code search (trim.tcl), the model bench (model.tcl) and the sequencer's testbenches with their runner (seq.tcl) |
-| layout/ | the core's Magic script, its EXTBlock, extraction and picture steps, and the own rule deck |
+| layout/ | the leaves' Magic scripts and their shared drawing procedures (draw.tcl), the EXTBlock, flat extraction, netlist and picture steps, and the own rule deck |
 | corners/ | the crossings configuration, its runner and the mismatch summary |
-| signoff/ | crabgap.toml and crabgap_core.toml, the locked limits they include, and pending |
+| signoff/ | crabgap.toml and one configuration of each drawn leaf (crabgap_core, crabgap_ota, crabgap_buf, crabgap_startup, crabgap_trim), the locked limits they include, and pending |
 | doc/ | datasheet.rst with its plots, design_review.rst and design_notes.rst |
 | tests/ | script tests, their cases and the planted faults |
