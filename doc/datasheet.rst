@@ -410,24 +410,23 @@ first 30 of the same seeds, and their worst figures are in the results table abo
      - 18.75
      - 13.39
      - at most 120
-   * - Error after trim (%), 11:14 UTC, earlier trim decks
-     - 140 of 147 reached
-     - 0.2260 (sample 6)
+   * - Error after trim (%), 14:22 UTC
+     - 298 of 300
+     - 0.2304 (sample 195)
      - 0.1150
-     - 0.0649
+     - 0.0656
      - at most 0.4
-   * - PSRR at 10 kHz (dB), 10:09 UTC, core with its npn dummies
-     - 299 of 300
-     - 42.61
-     - 43.69
-     - 0.357
+   * - PSRR at 10 kHz (dB), 14:22 UTC
+     - 300
+     - 42.49 (sample 85)
+     - 43.64
+     - 0.374
      - at least 40
 
 The box TC's spread was 19.85 ppm/C on the first array of 8 and 64 npn instances (worst
-122.05 ppm/C). The trim and psrr runs were made before the solver options that every trim
-search and operating point now use, and stopped on samples 11, 52 and 94 (trim) and 280
-(psrr). Those decks finish with the committed options, but neither run has been made again
-on 300 samples (signoff/pending, trim_mismatch_300 and psrr_mismatch_300).
+122.05 ppm/C). The trim and psrr runs are of commit 10b723e. Two trim samples (149 and 208)
+stopped on "timestep too small" while the core started, before their first plateau, so they
+have no figure (signoff/pending, trim_mismatch_300).
 
 Crossings
 ---------

@@ -1000,34 +1000,37 @@ array at 16 and 128:
      - 2026-12-26 11:23 UTC, ``-j 3``
    * - trim
      - error_pct (%)
-     - 140 of the 147 reached
-     - 0.2260 (sample 6)
+     - 298
+     - 0.2304 (sample 195)
      - 0.1150
-     - 0.0649
+     - 0.0656
      - at most 0.4 (trimmed_error_mismatch)
-     - samples 11, 52 and 94 stopped; the run was stopped at 147
-     - 2026-12-26 11:14 UTC, ``-j 3``, the trim decks before their last solver options
+     - samples 149 and 208 stopped
+     - 2026-12-26 14:22 UTC, ``-j 5``, clean clone of 10b723e
    * - psrr
      - psrr_db (dB)
-     - 299
-     - 42.61
-     - 43.69
-     - 0.357
+     - 300
+     - 42.49 (sample 85)
+     - 43.64
+     - 0.374
      - at least 40 (psrr_10k)
-     - sample 280 found no operating point
-     - 2026-12-26 10:09 UTC, ``-j 1``, the core with its npn dummies and no rshunt
+     - pass
+     - 2026-12-26 14:22 UTC, ``-j 1``, clean clone of 10b723e
 
 Sigma is the sample standard deviation. The locked configuration has no sampled row for
 psrr, so signoff judged only the plain tt run there, and the worst sample is compared with
 psrr_10k's limit here.
 
-The tc run is on the committed netlist and decks. The trim and psrr runs are not: each
-showed the convergence failures that the solver options of "Trim codes 0 and 31 at ss_cold
-and ff_hot" and "Shorted npn dummies in the extracted core" mend, and neither has been run
-again on 300 samples with them (signoff/pending, trim_mismatch_300 and psrr_mismatch_300).
-The three stopped trim decks finish with the committed options (samples 11, 52 and 94, one
-deck each by hand, 2026-12-26 12:26 and 12:44 UTC), and so does sample 9, which stopped in a
-CI run with rshunt alone, and CI's 30 trim samples pass.
+The trim and psrr runs were made on a clean clone of 10b723e (build with ``make build``,
+then ``make mc-trim MC_JOBS=5`` and ``make mc-psrr`` side by side, while other work ran on the
+machine); the tc run is of the same netlist and decks. An earlier trim run, before the trim
+decks' last solver options, stopped on samples 11, 52 and 94 of the 147 it reached (11:14
+UTC), and those three finish now. Two others still stop: samples 149 and 208 end on
+"timestep too small" at 3.63 and 3.71 us, while the core starts, at node en_in and at an npn
+of Q2. Each trim run simulates the core's start-up before its first plateau, and the solver
+options only make that rarer, so the trim row stays in signoff/pending (trim_mismatch_300)
+until the search no longer needs the start-up. The earlier psrr run had no rshunt and found
+no operating point for sample 280; every sample has one now.
 
 The box TC's standard deviation is 13.39 ppm/C, against 19.85 ppm/C on the first array's
 schematic (2026-12-25 19:27 UTC, worst 122.05 ppm/C at sample 158, the one sample over

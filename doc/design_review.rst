@@ -176,9 +176,9 @@ work and has not been made.
        Mismatch spread of the box TC set by the npn array).
      - ``make mc`` on every leaf drawn (box TC at tt, 300 samples, 2026-12-26 11:23 UTC):
        standard deviation 13.39 ppm/C, mean 18.75, worst 58.83 ppm/C (sample 31), every
-       sample with a figure and none over 120 ppm/C. The 300-sample trim run has not
-       been made with the committed trim decks, whose solver options came after its three
-       stopped samples (signoff/pending, trim_mismatch_300); CI's 30 trim samples pass.
+       sample with a figure and none over 120 ppm/C. The 300-sample trim run of commit
+       10b723e (14:22 UTC) gave 298 figures, worst 0.2304 %, and two samples stopped while
+       the core started (signoff/pending, trim_mismatch_300); CI's 30 trim samples pass.
    * - RV-8
      - No fault of CI moved a figure of the model.
      - a required fault missing from CI

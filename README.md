@@ -36,11 +36,9 @@ The figures below are from the last complete CI run, `.ci/run` on a clean clone 
 2b30dc9 on 2026-12-26 with an empty HOME (`make build`, then `make test`), which ended
 `210 passed, 0 failed` in 25.6 min of wall time on this machine's eight cores, with SIGNOFF PASS on all
 six configurations. The configurations run side by side, and the three wakes set the length
-(about 17 min each). On two cores (`taskset -c 0,1`) a clean-clone run of commit 24996a1,
-which differs from 2b30dc9 in the solver options of the wake, start-up, trim and DC
-benches, in the npn dummies left out of the core's netlist and in checks of the leaf scripts
-that leave their GDS the same, ended `209 passed, 0 failed`
-in 69.7 min; 2b30dc9 itself was not timed on two cores. signoff wrote the figures to
+(about 17 min each). On two cores (`taskset -c 0,1`) a clean-clone run of commit 10b723e,
+whose code is that of 2b30dc9, ended `210 passed, 0 failed` in 76.5 min, while the
+mismatch runs and other work kept the other six cores busy. signoff wrote the figures to
 build/signoff/CONFIG/spec/values.csv. All are ngspice 45 runs with the kit's models, except
 the model, sequencer and flow rows, which are Icarus and OpenROAD runs of the same CI run.
 doc/datasheet.rst has the same figures with the mismatch, crossing and model records and the
