@@ -70,22 +70,17 @@ build/layout/%.pex.spice: build/layout/%.gds build/layout/%_flat.ext layout/pex.
 	$(TCLSH) layout/pex.tcl build/layout/$*.magic.spice build/layout/$*_flat.ext $@
 
 # Pictures of the drawn leaves for the docs, each sized to its own aspect
+PNG_SIZE_crabgap_core = 800 860
+PNG_SIZE_crabgap_buf = 800 320
+PNG_SIZE_crabgap_ota = 600 230
+PNG_SIZE_crabgap_startup = 800 270
+PNG_SIZE_crabgap_trim = 900 140
+PNG_SIZE_crabgap_buf1v0 = 800 610
+
 layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/crabgap_core_layout.png: build/layout/crabgap_core.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ 800 860
-
-doc/crabgap_buf_layout.png: build/layout/crabgap_buf.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ 800 320
-
-doc/crabgap_ota_layout.png: build/layout/crabgap_ota.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ 600 230
-
-doc/crabgap_startup_layout.png: build/layout/crabgap_startup.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ 800 270
-
-doc/crabgap_trim_layout.png: build/layout/crabgap_trim.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ 900 140
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ $(PNG_SIZE_$*)
 
 wake: seq
 	$(SIGNOFF) sim signoff/crabgap.toml wake --corner tt
@@ -126,7 +121,7 @@ test: seq layout pex
 # Crossings of process, supply and temperature that CI does not run. Every run has its own
 # folder under build/crossings, so make -j runs targets side by side.
 CROSSINGS = ss_cold_hv ff_hot_lv ss_hot ff_cold ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES = tc coreloop bufloop line psrr startup
+CROSSING_BENCHES = tc coreloop bufloop line psrr startup tc1v0 line1v0 psrr1v0 bufloop1v0
 WAKE_CROSSINGS = ss_hot ff_hot_wcs
 
 crossings: $(CROSSING_BENCHES:%=crossings-%)
@@ -164,7 +159,7 @@ $(DR9_BENCHES:%=dr9-%): dr9-%: seq
 
 # Mismatch at tt, 300 fixed-seed samples a bench, outside CI. signoff sim takes every core
 # unless told, so each bench gets MC_JOBS.
-MC_BENCHES = tc trim psrr
+MC_BENCHES = tc trim psrr trim1v0
 MC_JOBS ?= 1
 
 .PHONY: crossings crossings-table wake-crossings dr3 dr8 dr9 mc \

@@ -4,4 +4,5 @@ Crabgap buffer: loop gain into 5 pF with the buffer drawn
 .include circuit/crabgap_ota.spice
 .include circuit/crabgap_startup.spice
 .include circuit/crabgap_trim.spice
+.include circuit/crabgap_buf1v0.spice
 .include bench/bufloop.inc

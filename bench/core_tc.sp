@@ -4,6 +4,8 @@ Crabgap core tc: box temperature coefficient of VREF over 0 to 85 C at mid code,
 .include circuit/crabgap_startup.spice
 .include circuit/crabgap_trim.spice
 .include circuit/crabgap_buf.spice
+.include circuit/crabgap_buf1v0.spice
+.param en1v0=0
 .include bench/analog_rig.inc
 
 .control

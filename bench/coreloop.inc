@@ -1,6 +1,6 @@
 
 .include bench/loop_rig.inc
-.param v_ptat=0 i_ptat=0 v_ctat=0 i_ctat=0 v_buf=0 i_buf=0
+.param v_ptat=0 i_ptat=0 v_ctat=0 i_ctat=0 v_buf=0 i_buf=0 v_1v0=0 i_1v0=0 en1v0=0
 
 .control
 op

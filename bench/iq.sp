@@ -17,8 +17,16 @@ Rt1 low t1 1k
 Rt2 low t2 1k
 Rt3 low t3 1k
 Rt4 vddd t4 1k
-XDUT vdda vddd 0 pd clk t0 t1 t2 t3 t4 VREF READY crabgap
+* EN1V0 at 1 through the power-down, where supply_current_pd is judged, and at 0 before
+* PD falls, since supply_current_on is judged with the second output off
+Ven1v0 en1v0_src 0 pwl(0 {vddd} 1.85u {vddd} 1.851u 0)
+Ren1v0 en1v0_src en1v0 1k
+Rf0 low f0 1k
+Rf1 low f1 1k
+Rf2 vddd f2 1k
+XDUT vdda vddd 0 pd clk t0 t1 t2 t3 t4 VREF READY en1v0 f0 f1 f2 VREF1V0 crabgap
 CL VREF 0 5p
+CL1V0 VREF1V0 0 5p
 CR READY 0 10f
 
 .option method=gear reltol=1e-4 abstol=1e-11
@@ -27,7 +35,7 @@ save v(READY) v(xdut.ALIVE) i(Vdda) i(Vddd)
 tran 2n 9u
 let ia = -i(Vdda)
 let id = -i(Vddd)
-meas tran pd_a avg ia from=1u to=2u
+meas tran pd_a avg ia from=1u to=1.8u
 meas tran on_a avg ia from=8u to=9u
 meas tran on_d avg id from=8u to=9u
 meas tran alive_end find v(xdut.ALIVE) at=8.9u

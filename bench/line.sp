@@ -1,4 +1,5 @@
 Crabgap line: VREF change from 1.14 to 1.32 V at 27 C
+.param en1v0=0
 .include bench/analog_rig.inc
 
 .control

@@ -12,6 +12,12 @@ namespace eval model {
     variable taps 32
     variable nominal_tap 16
     variable target 0.6
+
+    # second output: 15 rhigh units and 10 fine segments, 6 units and 4 segments above
+    # the tap at the nominal fine code, which the model takes as exact
+    variable gain1v0 [expr {5.0 / 3.0}]
+    variable fine_codes 8
+    variable target1v0 1.0
     variable min_core_ua 5
     variable step_ns 1.0
 
@@ -176,27 +182,43 @@ proc model::ladder {vdd core} {
     return [simulate ladder $lines $figures]
 }
 
-# The buffer alone, its input at the core's tap and its bias at the core's IB_BUF current
+# Both buffers alone, their input at the core's tap and their bias at the core's IB_BUF
+# current, the second at fine codes 4, 0 and 7
 proc model::buffer {vdd cases core} {
-    set lines [header "Crabgap model fit: output buffer offset"]
+    variable tref
+    set lines [header "Crabgap model fit: output buffer offsets"]
     lappend lines \
         "Vdd VDDA 0 $vdd" "Ven EN 0 $vdd" "Venn EN_N 0 0" "Vpre PRE 0 0" "Vpren PRE_N 0 $vdd" \
         "Vin VIN 0 0.6" "Iib VDDA IB 1u" \
+        "Vf0 F0 0 0" "Vf1 F1 0 0" "Vf2 F2 0 $vdd" \
         "XBUF VDDA 0 VIN VREF VREF IB EN EN_N PRE PRE_N crabgap_buf" \
-        "CL VREF 0 5p" \
-        ".nodeset v(VREF)=0.6" \
-        ".option method=gear reltol=1e-4" \
+        "XBUF1V0 VDDA 0 VIN TAP1V0 TAP1V0 VREF1V0 IB EN EN_N F0 F1 F2 crabgap_buf1v0" \
+        "CL VREF 0 5p" "CL1V0 VREF1V0 0 5p" \
+        ".nodeset v(VREF)=0.6 v(VREF1V0)=1.0 v(TAP1V0)=0.6" \
+        ".option method=gear reltol=1e-4 rshunt=1e12" \
         ".control" "set numdgt=10"
     set figures {}
     foreach {label temp supply} $cases {
         lappend lines "option temp=$temp" \
-            "alter vdd dc=$supply" "alter ven dc=$supply" "alter vpren dc=$supply" \
+            "alter vdd dc=$supply" "alter ven dc=$supply" "alter vpren dc=$supply" "alter vf2 dc=$supply" \
             "alter vin dc=[dict get $core core_t16_$label]" \
             "alter iib dc=[dict get $core core_ib_$label]" "op" \
-            "let buffer_offset_$label = v(VREF)-v(VIN)"
-        lappend lines "print buffer_offset_$label"
-        lappend figures buffer_offset_$label
+            "let buffer_offset_$label = v(VREF)-v(VIN)" \
+            "let buffer1v0_out_$label = v(VREF1V0)"
+        lappend lines "print buffer_offset_$label" "print buffer1v0_out_$label"
+        lappend figures buffer_offset_$label buffer1v0_out_$label
     }
+
+    # fine codes 0 and 7 at the reference temperature and the corner's supply
+    set label t$tref
+    lappend lines "option temp=$tref" \
+        "alter vdd dc=$vdd" "alter ven dc=$vdd" "alter vpren dc=$vdd" \
+        "alter vin dc=[dict get $core core_t16_$label]" \
+        "alter iib dc=[dict get $core core_ib_$label]" \
+        "alter vf2 dc=0" "op" "let buffer1v0_code0 = v(VREF1V0)" "print buffer1v0_code0" \
+        "alter vf0 dc=$vdd" "alter vf1 dc=$vdd" "alter vf2 dc=$vdd" "op" "let buffer1v0_code7 = v(VREF1V0)" \
+        "print buffer1v0_code7"
+    lappend figures buffer1v0_code0 buffer1v0_code7
     lappend lines ".endc"
     return [simulate buffer $lines $figures]
 }
@@ -224,8 +246,9 @@ proc model::wake {} {
         "VPRE pre_drive 0 pwl(0 0 ${pre_on}u 0 [expr {$pre_on + $edge}]u {vddd} ${pre_off}u {vddd} [expr {$pre_off + $edge}]u 0)" \
         "RPRE pre_drive PRE_IN 1k" \
         "Vlow low 0 0" "Rt0 low t0 1k" "Rt1 low t1 1k" "Rt2 low t2 1k" "Rt3 low t3 1k" "Rt4 en_drive t4 1k" \
-        "XANALOG VDDA 0 EN_IN KICK_IN PRE_IN t0 t1 t2 t3 t4 VREF ALIVE crabgap_analog" \
-        "CLOAD VREF 0 5p" "CALIVE ALIVE 0 10f" \
+        "Rf0 low f0 1k" "Rf1 low f1 1k" "Rf2 en_drive f2 1k" "Ren1v0 low en1v0 1k" \
+        "XANALOG VDDA 0 EN_IN KICK_IN PRE_IN t0 t1 t2 t3 t4 VREF ALIVE en1v0 f0 f1 f2 VREF1V0 crabgap_analog" \
+        "CLOAD VREF 0 5p" "CLOAD1V0 VREF1V0 0 5p" "CALIVE ALIVE 0 10f" \
         ".control" "set numdgt=10" \
         "save v(VREF) v(ALIVE) v(xanalog.EN) i(VSUPPLY)" \
         "tran 2n ${stop_us}u 0 20n" \
@@ -276,7 +299,7 @@ proc model::read_waves {path} {
 proc model::transistors {} {
     variable root
     set lines [header "Crabgap model check: VREF of the transistors"]
-    lappend lines ".include [file join $root bench analog_rig.inc]" \
+    lappend lines ".param en1v0=0" ".include [file join $root bench analog_rig.inc]" \
         ".control" "set numdgt=10" "save v(VREF) i(Vdd)"
     set figures {}
     lappend lines "dc temp 0 85 5" "let tc_ua = vecmin(-i(Vdd)*1e6)" "print tc_ua"
@@ -298,6 +321,25 @@ proc model::transistors {} {
     set result [simulate transistors $lines $figures]
     check_running $result tc_ua
     check_running $result line_ua
+    return $result
+}
+
+# VREF1V0 of the whole analog part over temperature, as bench/tc1v0.sp drives it
+proc model::transistors1v0 {} {
+    variable root
+    set lines [header "Crabgap model check: VREF1V0 of the transistors"]
+    lappend lines ".param en1v0=1" ".include [file join $root bench analog_rig.inc]" \
+        ".control" "set numdgt=10" "save v(VREF1V0) i(Vdd)"
+    set figures {}
+    lappend lines "dc temp 0 85 5" "let tc1v0_ua = vecmin(-i(Vdd)*1e6)" "print tc1v0_ua"
+    lappend figures tc1v0_ua
+    for {set i 0} {$i < 18} {incr i} {
+        lappend lines "let tc_vref1v0_$i = v(VREF1V0)\[$i\]"
+        lappend figures tc_vref1v0_$i
+    }
+    lappend lines {*}[print_lines [lrange $figures 1 end]] ".endc"
+    set result [simulate transistors1v0 $lines $figures]
+    check_running $result tc1v0_ua
     return $result
 }
 
@@ -344,7 +386,19 @@ proc model::parameters {vdd core ladder buffer} {
     lassign [fit::dvbe $fit_temps $dvbe $tref] factor slope
     dict set p DVBE_FACTOR $factor
     dict set p DVBE_SLOPE $slope
-    foreach {name values} [list OTA1_OFFSET $ota1 OTA2_OFFSET $ota2 BUF_OFFSET $offset] {
+    # second buffer: what the nominal gain leaves over goes into its offset, at the output
+    variable gain1v0
+    variable fine_codes
+    set offset1v0 {}
+    foreach temp $fit_temps {
+        set label t$temp
+        lappend offset1v0 [expr {[dict get $buffer buffer1v0_out_$label] - $gain1v0 * [dict get $core core_t16_$label]}]
+    }
+    dict set p GAIN1V0 $gain1v0
+    dict set p FINE_STEP [expr {([dict get $buffer buffer1v0_code7] - [dict get $buffer buffer1v0_code0])
+        / (($fine_codes - 1) * $gain1v0 * [dict get $core core_t16_t$tref])}]
+
+    foreach {name values} [list OTA1_OFFSET $ota1 OTA2_OFFSET $ota2 BUF_OFFSET $offset BUF1V0_OFFSET $offset1v0] {
         lassign [fit::quadratic $fit_temps $values $tref] constant slope curvature
         dict set p $name $constant
         dict set p ${name}_SLOPE $slope
@@ -379,6 +433,18 @@ proc model::dc_value {p temp supply code} {
     set gain [expr {1.0 + [dict get $p TAP_STEP] * ($code - $nominal_tap)}]
     return [expr {$gain * ([dict get $p R3_R1] * ($dvbe + $OTA1_OFFSET) + [dict get $p R3_R2] * ($vbe1 + $OTA2_OFFSET))
         + $BUF_OFFSET + [dict get $p LINE] * ($supply - [dict get $p VDDA_REF])}]
+}
+
+# VREF1V0 as crabgap_model.sv computes it: the tap, ahead of the main buffer's offset, times
+# the second buffer's gain at the fine code, plus its own offset
+proc model::dc_value1v0 {p temp supply code fine} {
+    set tref [dict get $p T_REF_C]
+    set offset [fit::quadratic_at [list [dict get $p BUF_OFFSET] [dict get $p BUF_OFFSET_SLOPE] \
+        [dict get $p BUF_OFFSET_CURVATURE]] $temp $tref]
+    set offset1v0 [fit::quadratic_at [list [dict get $p BUF1V0_OFFSET] [dict get $p BUF1V0_OFFSET_SLOPE] \
+        [dict get $p BUF1V0_OFFSET_CURVATURE]] $temp $tref]
+    set gain [expr {[dict get $p GAIN1V0] * (1.0 + [dict get $p FINE_STEP] * ($fine - 4))}]
+    return [expr {$gain * ([dc_value $p $temp $supply $code] - $offset) + $offset1v0}]
 }
 
 proc model::wake_parameters {p waves vdd temp} {
@@ -443,8 +509,13 @@ proc model::icarus {dir arguments} {
     return $output
 }
 
-# VREF of the model at each point (temperature, supply, code)
-proc model::model_points {dir points} {
+# VREF of the model at each point (temperature, supply, code), and VREF1V0 into the list
+# named by second if one is given
+proc model::model_points {dir points {second {}}} {
+    if {$second ne {}} {
+        upvar 1 $second values1v0
+    }
+    set values1v0 {}
     set text {}
     foreach point $points {
         append text [join $point " "] \n
@@ -462,10 +533,18 @@ proc model::model_points {dir points} {
                 error "model: point $index out of order"
             }
             lappend values [fit::number $value]
+        } elseif {[regexp {^vref1v0 } $line]} {
+            if {![regexp {^vref1v0 ([0-9]+) (\S+)$} $line -> index value]} {
+                error "model: unparsed line '$line'"
+            }
+            if {$index != [llength $values1v0]} {
+                error "model: point $index of VREF1V0 out of order"
+            }
+            lappend values1v0 [fit::number $value]
         }
     }
-    if {[llength $values] != [llength $points]} {
-        error "model gave [llength $values] of [llength $points] points"
+    if {[llength $values] != [llength $points] || [llength $values1v0] != [llength $points]} {
+        error "model gave [llength $values] and [llength $values1v0] of [llength $points] points"
     }
     return $values
 }
@@ -494,13 +573,16 @@ proc model::main {} {
     write_parameters $p [file join $dir crabgap_model_params.svh]
 
     set transistors [transistors]
+    set transistors1v0 [transistors1v0]
     set temps {}
     set points {}
     set measured {}
+    set measured1v0 {}
     for {set i 0} {$i < 18} {incr i} {
         lappend temps [expr {5 * $i}]
         lappend points [list [expr {5 * $i}] $vdd $nominal_tap]
         lappend measured [dict get $transistors tc_vref_$i]
+        lappend measured1v0 [dict get $transistors1v0 tc_vref1v0_$i]
     }
     set supplies {1.14 1.2 1.26 1.32}
     set line_measured {}
@@ -508,17 +590,20 @@ proc model::main {} {
         lappend points [list $temp $supply $nominal_tap]
         lappend line_measured [dict get $transistors line_vref_$i]
     }
-    set values [model_points $dir $points]
+    set values [model_points $dir $points values1v0]
     set model_tc [lrange $values 0 17]
+    set model_tc1v0 [lrange $values1v0 0 17]
     set model_line [lrange $values 18 end]
 
     lassign [fit::worst_error $temps $model_tc $measured] err_mv err_temp
     lassign [fit::worst_error $supplies $model_line $line_measured] line_err_mv line_err_vdd
+    lassign [fit::worst_error $temps $model_tc1v0 $measured1v0] err1v0_mv err1v0_temp
 
     foreach {figure name} {
         r3_r1 R3_R1 r3_r2 R3_R2 tap_step TAP_STEP dvbe_factor DVBE_FACTOR
         vbe1_ref_v VBE1_REF vbe1_slope_mv VBE1_SLOPE ota2_offset_mv OTA2_OFFSET
         buf_offset_mv BUF_OFFSET line_mv_per_v LINE
+        fine_step FINE_STEP buf1v0_offset_mv BUF1V0_OFFSET
     } {
         set value [dict get $p $name]
         if {[string match *_mv* $figure]} {
@@ -531,6 +616,10 @@ proc model::main {} {
     }
     puts "box_ppm = [format %.4f [fit::box_ppm $temps $model_tc $target]]"
     puts "transistor_box_ppm = [format %.4f [fit::box_ppm $temps $measured $target]]"
+    variable target1v0
+    puts "box1v0_ppm = [format %.4f [fit::box_ppm $temps $model_tc1v0 $target1v0]]"
+    puts "transistor_box1v0_ppm = [format %.4f [fit::box_ppm $temps $measured1v0 $target1v0]]"
+    puts "err1v0_mv = [format %.4f $err1v0_mv]"
     puts "line_err_mv = [format %.4f $line_err_mv]"
     puts "err_temp_c = $err_temp"
     puts "err_mv = [format %.4f $err_mv]"

@@ -1,4 +1,5 @@
 Crabgap noise: VREF noise from 10 Hz to 100 kHz, estimated from .noise
+.param en1v0=0
 .include bench/analog_rig.inc
 
 .control

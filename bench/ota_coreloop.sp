@@ -4,4 +4,5 @@ Crabgap OTA: core loop phase margins with the OTA drawn
 .include circuit/crabgap_startup.spice
 .include circuit/crabgap_trim.spice
 .include circuit/crabgap_buf.spice
+.include circuit/crabgap_buf1v0.spice
 .include bench/coreloop.inc

@@ -1,4 +1,5 @@
 Crabgap psrr: supply rejection at VREF at 10 kHz, 5 pF load
+.param en1v0=0
 .include bench/analog_rig.inc
 
 .control

@@ -1,4 +1,6 @@
 Crabgap sequencer check on transistors
+* Outside signoff: put the kit's MOS corner, sg13g2_stdcell.spice, build/crabgap_seq.spice
+* and .param vddd ahead of this deck, and run ngspice with the kit's .spiceinit.
 
 .option method=gear reltol=1e-4
 
@@ -25,21 +27,30 @@ valive_late alive_late_source 0 pwl(0 0 6000n 0 6001n {vddd})
 ralive_late alive_late_source alive_late 1k
 calive_late alive_late 0 20f $ wire estimate
 
+* EN1V0 high through PD, dropped at 3 us while running; low for the late sequencer
+ven1v0 en1v0_source 0 pwl(0 {vddd} 3000n {vddd} 3001n 0)
+ren1v0 en1v0_source en1v0 1k
+cen1v0 en1v0 0 20f $ wire estimate
+ven1v0_low en1v0_low 0 0
+
 * Sequencers
-xseq  clk pd alive      en      kick      pre      ready      vddd      0 crabgap_seq
-xlate clk pd alive_late en_late kick_late pre_late ready_late vddd_late 0 crabgap_seq
+xseq  clk pd alive      en1v0     en      kick      pre      ready      en1v0_on      vddd      0 crabgap_seq
+xlate clk pd alive_late en1v0_low en_late kick_late pre_late ready_late en1v0_on_late vddd_late 0 crabgap_seq
 
 * Next stage stand-ins
-xload_en         en_b         en         vload 0 sg13g2_inv_1
-xload_kick       kick_b       kick       vload 0 sg13g2_inv_1
-xload_pre        pre_b        pre        vload 0 sg13g2_inv_1
-xload_ready      ready_b      ready      vload 0 sg13g2_inv_1
-xload_en_late    en_late_b    en_late    vload 0 sg13g2_inv_1
-xload_kick_late  kick_late_b  kick_late  vload 0 sg13g2_inv_1
-xload_pre_late   pre_late_b   pre_late   vload 0 sg13g2_inv_1
-xload_ready_late ready_late_b ready_late vload 0 sg13g2_inv_1
+xload_en            en_b            en            vload 0 sg13g2_inv_1
+xload_kick          kick_b          kick          vload 0 sg13g2_inv_1
+xload_pre           pre_b           pre           vload 0 sg13g2_inv_1
+xload_ready         ready_b         ready         vload 0 sg13g2_inv_1
+xload_en_late       en_late_b       en_late       vload 0 sg13g2_inv_1
+xload_kick_late     kick_late_b     kick_late     vload 0 sg13g2_inv_1
+xload_pre_late      pre_late_b      pre_late      vload 0 sg13g2_inv_1
+xload_ready_late    ready_late_b    ready_late    vload 0 sg13g2_inv_1
+xload_en1v0_on      en1v0_on_b      en1v0_on      vload 0 sg13g2_inv_1
+xload_en1v0_on_late en1v0_on_late_b en1v0_on_late vload 0 sg13g2_inv_1
 
-.save v(en) v(kick) v(pre) v(ready) v(kick_late) v(pre_late) v(ready_late) i(vddd) i(vddd_late)
+.save v(en) v(kick) v(pre) v(ready) v(en1v0_on) v(kick_late) v(pre_late) v(ready_late) v(en1v0_on_late)
++ i(vddd) i(vddd_late)
 .tran 1n 9.6u
 
 * Edges, in time after PD falls
@@ -55,6 +66,13 @@ xload_ready_late ready_late_b ready_late vload 0 sg13g2_inv_1
 .meas tran pre_start_us  param='(t_pre_up - 500n) / 1u'
 .meas tran pre_end_us    param='(t_pre_dn - 500n) / 1u'
 .meas tran ready_us      param='(t_ready - 500n) / 1u'
+
+* EN1V0_ON: low in PD, up with EN, held when EN1V0 falls while running
+.meas tran t_en1v0_on          when v(en1v0_on)='vddd/2' rise=1
+.meas tran en1v0_on_delay_ns   param='(t_en1v0_on - 500n) / 1n'
+.meas tran en1v0_on_max_pd_v   max v(en1v0_on) from=10n to=490n
+.meas tran en1v0_on_min_after_v min v(en1v0_on) from=600n to=9.6u
+.meas tran late_en1v0_on_max_v max v(en1v0_on_late) from=10n to=9.6u
 
 * Supply current while counting and once the clock is gated
 .meas tran i_counting    avg i(vddd) from=1.5u to=2.5u

@@ -10,16 +10,19 @@ module seq_reset_tb;
   logic CLK   = 1'b0;
   logic PD;
   logic ALIVE = 1'b0;
-  logic EN, KICK, PRE, READY;
+  logic EN1V0;
+  logic EN, KICK, PRE, READY, EN1V0_ON;
 
   crabgap_seq dut (
-    .CLK  (CLK),
-    .PD   (PD),
-    .ALIVE(ALIVE),
-    .EN   (EN),
-    .KICK (KICK),
-    .PRE  (PRE),
-    .READY(READY)
+    .CLK     (CLK),
+    .PD      (PD),
+    .ALIVE   (ALIVE),
+    .EN1V0   (EN1V0),
+    .EN      (EN),
+    .KICK    (KICK),
+    .PRE     (PRE),
+    .READY   (READY),
+    .EN1V0_ON(EN1V0_ON)
   );
 
   logic clock_run = 1'b0;
@@ -41,6 +44,7 @@ module seq_reset_tb;
     if (KICK !== 1'b0 && KICK !== 1'b1) count++;
     if (PRE !== 1'b0 && PRE !== 1'b1) count++;
     if (READY !== 1'b0 && READY !== 1'b1) count++;
+    if (EN1V0_ON !== 1'b0 && EN1V0_ON !== 1'b1) count++;
     return count;
   endfunction
 
@@ -68,11 +72,12 @@ module seq_reset_tb;
   endtask
 
   function automatic string outputs;
-    return $sformatf("EN %b KICK %b PRE %b READY %b", EN, KICK, PRE, READY);
+    return $sformatf("EN %b KICK %b PRE %b READY %b EN1V0_ON %b", EN, KICK, PRE, READY, EN1V0_ON);
   endfunction
 
-  // Every flop of the sequencer back to x, as at power-up
+  // Every flop and the EN1V0 latch back to x, as at power-up
   task automatic scramble;
+    force dut.en1v0_held = 1'bx;
     force dut.run_sync   = 'x;
     force dut.alive_sync = 'x;
     force dut.count      = 'x;
@@ -80,6 +85,7 @@ module seq_reset_tb;
     force dut.PRE        = 1'bx;
     force dut.READY      = 1'bx;
     #0.001;
+    release dut.en1v0_held;
     release dut.run_sync;
     release dut.alive_sync;
     release dut.count;
@@ -98,7 +104,7 @@ module seq_reset_tb;
   endtask
 
   initial begin
-    // Power-up: PD, every flop and the clock gate's latch unknown, no clock
+    // Power-up: PD, EN1V0, every flop and both latches unknown, no clock
     PD = 1'bx;
     #20;
     assert_pd("power_up_no_clock", outputs());
@@ -117,8 +123,9 @@ module seq_reset_tb;
     #20;
     assert_pd("pd_unknown_then_high", outputs());
 
-    // States reached in each phase of a wake, ALIVE high throughout
+    // States reached in each phase of a wake, ALIVE and EN1V0 high throughout
     ALIVE = 1'b1;
+    EN1V0 = 1'b1;
     wake_to(1);
     assert_pd("sync", outputs());
 
@@ -159,6 +166,13 @@ module seq_reset_tb;
     force CLK = 1'b1;
     assert_pd("clock_stopped_high", outputs());
     release CLK;
+
+    // EN1V0 unknown while running, so the latch takes x as PD rises
+    wake_to(45);
+    EN1V0 = 1'bx;
+    #20;
+    assert_pd("en1v0_unknown", outputs());
+    EN1V0 = 1'b1;
 
     $display("reset cases %0d", cases);
     $display("reset_x = %0d", reset_x);

@@ -13,6 +13,13 @@ module seq_tb;
 
   localparam real READY_LIMIT_US = 5.0;
 
+  // Model levels: a 0.6 V tap, so VREF1V0 is 1.000 V at fine code 4
+  localparam real VTAP_V      = 0.6;
+  localparam real GAIN1V0     = 5.0 / 3.0;
+  localparam real FINE_STEP   = 0.00125;
+  localparam real VREF1V0_V   = 1.0;
+  localparam real LEVEL_TOL_V = 1e-6;
+
   // Stimuli: 10 MHz clock, PD edges 37 ns after a clock edge, the model's ALIVE 1 us after EN
   localparam real CLOCK_PERIOD_NS = 100.0;
   localparam real EDGE_OFFSET_NS  = 37.0;
@@ -21,29 +28,40 @@ module seq_tb;
   real        vdda   = 1.2;
   real        vddd   = 1.2;
   real        temp_c = 27.0;
-  logic [4:0] trim   = 5'd16;
-  logic       PD     = 1'b0;
-  logic       CLK    = 1'b0;
+  logic [4:0] trim    = 5'd16;
+  logic [2:0] trim1v0 = 3'd4;
+  logic       PD      = 1'b0;
+  logic       CLK     = 1'b0;
+  logic       EN1V0   = 1'b1;
   real        VREF;
+  real        VREF1V0;
   logic       READY;
 
   crabgap_model #(
-    .ALIVE_DELAY_NS(ALIVE_DELAY_NS)
+    .ALIVE_DELAY_NS(ALIVE_DELAY_NS),
+    .VBE1_REF      (VTAP_V),
+    .R3_R2         (1.0),
+    .GAIN1V0       (GAIN1V0),
+    .FINE_STEP     (FINE_STEP)
   ) dut (
-    .VDDA  (vdda),
-    .VDDD  (vddd),
-    .PD    (PD),
-    .CLK   (CLK),
-    .TRIM  (trim),
-    .TEMP_C(temp_c),
-    .VREF  (VREF),
-    .READY (READY)
+    .VDDA   (vdda),
+    .VDDD   (vddd),
+    .PD     (PD),
+    .CLK    (CLK),
+    .TRIM   (trim),
+    .EN1V0  (EN1V0),
+    .TRIM1V0(trim1v0),
+    .TEMP_C (temp_c),
+    .VREF   (VREF),
+    .VREF1V0(VREF1V0),
+    .READY  (READY)
   );
 
-  wire EN    = dut.EN;
-  wire KICK  = dut.KICK;
-  wire PRE   = dut.PRE;
-  wire ALIVE = dut.ALIVE;
+  wire EN       = dut.EN;
+  wire KICK     = dut.KICK;
+  wire PRE      = dut.PRE;
+  wire ALIVE    = dut.ALIVE;
+  wire EN1V0_ON = dut.EN1V0_ON;
 
   // Clock. The model steps on whole nanoseconds, so the edges sit half a nanosecond off
   // them to keep ALIVE from changing in the same time step as a clock edge.
@@ -122,8 +140,18 @@ module seq_tb;
   int      ready_rises  = 0;
   int      early_readys = 0;
   realtime alive_since  = 0;
+  int      en1v0_errors = 0;
+  int      en1v0_moves  = 0;
+  logic    en1v0_taken;
+  realtime pd_fall_time = 0;
 
-  always @(PD or EN or CLK) begin
+  // EN1V0 as it was when PD fell is what the wake runs with
+  always @(negedge PD) begin
+    en1v0_taken  = EN1V0;
+    pd_fall_time = $realtime;
+  end
+
+  always @(PD or EN or CLK or EN1V0) begin
     #0.001;
     if (monitor_on) begin
       en_samples++;
@@ -131,9 +159,21 @@ module seq_tb;
         en_errors++;
       if (KICK === 1'b1 && PRE === 1'b1)
         overlaps++;
-      if ((^{EN, KICK, PRE, READY}) === 1'bx)
+      if ((^{EN, KICK, PRE, READY, EN1V0_ON}) === 1'bx)
         unknowns++;
+      if (EN1V0_ON !== (PD === 1'b0 ? en1v0_taken : 1'b0))
+        en1v0_errors++;
     end
+  end
+
+  // EN1V0_ON may only move with PD. The time is read a step late, once the fall of PD
+  // that moved it has been recorded.
+  always @(EN1V0_ON) begin
+    realtime changed;
+    changed = $realtime;
+    #0.001;
+    if (monitor_on && PD === 1'b0 && changed - pd_fall_time > 0.01)
+      en1v0_moves++;
   end
 
   always @(posedge ALIVE) alive_since = $realtime;
@@ -166,7 +206,7 @@ module seq_tb;
   endtask
 
   function automatic bit all_reset;
-    return EN === 1'b0 && KICK === 1'b0 && PRE === 1'b0 && READY === 1'b0;
+    return EN === 1'b0 && KICK === 1'b0 && PRE === 1'b0 && READY === 1'b0 && EN1V0_ON === 1'b0;
   endfunction
 
   function automatic string pick(input bit condition, input string when_set,
@@ -177,7 +217,15 @@ module seq_tb;
   endfunction
 
   function automatic string outputs;
-    return $sformatf("EN %b KICK %b PRE %b READY %b", EN, KICK, PRE, READY);
+    return $sformatf("EN %b KICK %b PRE %b READY %b EN1V0_ON %b", EN, KICK, PRE, READY, EN1V0_ON);
+  endfunction
+
+  function automatic bit level_is(input real value, input real expected);
+    return value >= expected - LEVEL_TOL_V && value <= expected + LEVEL_TOL_V;
+  endfunction
+
+  function automatic string second_output;
+    return $sformatf("EN1V0 %b EN1V0_ON %b VREF1V0 %.6f V READY %b", EN1V0, EN1V0_ON, VREF1V0, READY);
   endfunction
 
   // PD asserted at the given edge of a wake, between edges or on one. The phase must have
@@ -223,6 +271,7 @@ module seq_tb;
   int  expected;
   bit  ready_seen;
   bit  alive_seen;
+  real level_before;
 
   initial begin
     after_edges(0, 10.0);
@@ -396,11 +445,117 @@ module seq_tb;
     clock_run = 1'b1;
     after_edges(5, 20.0);
 
+    // Second output on: both levels by READY at the usual count
+    power_down(10);
+    wake();
+    after_edges(60, 20.0);
+    check("en1v0_wake_on", EN1V0_ON === 1'b1 && level_is(VREF1V0, VREF1V0_V)
+                           && ready_rise == SYNC_FLOPS + READY_COUNT,
+          $sformatf("READY rose at edge %0d, %s", ready_rise, second_output()));
+
+    trim1v0 = 3'd5;
+    #2;
+    check("en1v0_fine_step", level_is(VREF1V0, VREF1V0_V * (1.0 + FINE_STEP)),
+          $sformatf("fine code 5: %s", second_output()));
+    trim1v0 = 3'd4;
+    #2;
+
+    // EN1V0 dropped while running: nothing moves until the next wake
+    level_before = VREF1V0;
+    after_edges(1, 30.0);
+    EN1V0 = 1'b0;
+    after_edges(30, 20.0);
+    check("en1v0_drop_running", EN1V0_ON === 1'b1 && level_is(VREF1V0, level_before) && READY === 1'b1,
+          $sformatf("30 cycles after EN1V0 fell: %s", second_output()));
+
+    power_down(10);
+    wake();
+    after_edges(60, 20.0);
+    check("en1v0_drop_next_wake", EN1V0_ON === 1'b0 && level_is(VREF1V0, 0.0)
+                                  && ready_rise == SYNC_FLOPS + READY_COUNT,
+          $sformatf("READY rose at edge %0d, %s", ready_rise, second_output()));
+
+    // EN1V0 raised while running
+    after_edges(1, 30.0);
+    EN1V0 = 1'b1;
+    after_edges(30, 20.0);
+    check("en1v0_raise_running", EN1V0_ON === 1'b0 && level_is(VREF1V0, 0.0) && READY === 1'b1,
+          $sformatf("30 cycles after EN1V0 rose: %s", second_output()));
+
+    // EN1V0 dropped in PRE, then the next wake
+    power_down(10);
+    wake();
+    after_edges(10, 20.0);
+    EN1V0 = 1'b0;
+    after_edges(50, 20.0);
+    check("en1v0_drop_in_wake", EN1V0_ON === 1'b1 && level_is(VREF1V0, VREF1V0_V)
+                                && ready_rise == SYNC_FLOPS + READY_COUNT,
+          $sformatf("EN1V0 fell at edge 10, READY rose at edge %0d, %s", ready_rise, second_output()));
+
+    power_down(10);
+    wake();
+    after_edges(60, 20.0);
+    check("en1v0_drop_in_wake_next", EN1V0_ON === 1'b0 && level_is(VREF1V0, 0.0),
+          $sformatf("next wake: %s", second_output()));
+
+    // EN1V0 changed in power-down
+    power_down(2);
+    EN1V0 = 1'b1;
+    after_edges(5, 20.0);
+    check("en1v0_off_in_pd", EN1V0_ON === 1'b0 && level_is(VREF1V0, 0.0),
+          $sformatf("EN1V0 raised in PD: %s", second_output()));
+    wake();
+    after_edges(60, 20.0);
+    check("en1v0_raise_in_pd", EN1V0_ON === 1'b1 && level_is(VREF1V0, VREF1V0_V)
+                               && ready_rise == SYNC_FLOPS + READY_COUNT,
+          $sformatf("READY rose at edge %0d, %s", ready_rise, second_output()));
+
+    power_down(2);
+    check("en1v0_on_off_in_pd", EN1V0_ON === 1'b0 && level_is(VREF1V0, 0.0),
+          $sformatf("EN1V0 high in PD: %s", second_output()));
+    EN1V0 = 1'b0;
+    after_edges(5, 20.0);
+    wake();
+    after_edges(60, 20.0);
+    check("en1v0_drop_in_pd", EN1V0_ON === 1'b0 && level_is(VREF1V0, 0.0)
+                              && ready_rise == SYNC_FLOPS + READY_COUNT,
+          $sformatf("READY rose at edge %0d, %s", ready_rise, second_output()));
+
+    // A pulse inside one power-down leaves the last level
+    power_down(2);
+    EN1V0 = 1'b1;
+    after_edges(2, 20.0);
+    EN1V0 = 1'b0;
+    after_edges(2, 20.0);
+    wake();
+    after_edges(60, 20.0);
+    check("en1v0_pulse_in_pd", EN1V0_ON === 1'b0 && level_is(VREF1V0, 0.0),
+          $sformatf("EN1V0 pulsed in PD: %s", second_output()));
+
+    // No clock: the latch needs none
+    power_down(2);
+    EN1V0 = 1'b1;
+    clock_run = 1'b0;
+    #1000;
+    PD = 1'b0;
+    #3000;
+    check("en1v0_no_clock", EN1V0_ON === 1'b1 && level_is(VREF1V0, VREF1V0_V) && READY === 1'b0,
+          $sformatf("3 us after PD fell with no clock: %s", second_output()));
+    PD = 1'b1;
+    #1000;
+    clock_run = 1'b1;
+    after_edges(5, 20.0);
+
     // Monitors
     monitor_on = 1'b0;
     check("en_is_not_pd", en_errors == 0 && en_samples > 100,
           $sformatf("%0d of %0d samples wrong", en_errors, en_samples));
     check("kick_pre_apart", overlaps == 0, $sformatf("%0d samples with KICK and PRE high", overlaps));
+    check("en1v0_on_as_taken", en1v0_errors == 0 && en_samples > 100,
+          $sformatf("%0d of %0d samples with EN1V0_ON unlike EN1V0 at the fall of PD, or high in PD",
+                    en1v0_errors, en_samples));
+    check("en1v0_on_moves_with_pd", en1v0_moves == 0,
+          $sformatf("%0d moves of EN1V0_ON with PD steady low", en1v0_moves));
     check("outputs_known", unknowns == 0,
           $sformatf("%0d samples with an unknown output after the first PD", unknowns));
     check("ready_after_settled_alive", early_readys == 0 && ready_rises >= 7,

@@ -14,8 +14,12 @@ Rt1 low t1 1k
 Rt2 low t2 1k
 Rt3 low t3 1k
 Rt4 vddd t4 1k
-XDUT vdda vddd 0 pd clk t0 t1 t2 t3 t4 VREF READY crabgap
+Rf0 low f0 1k
+Rf1 low f1 1k
+Rf2 vddd f2 1k
+XDUT vdda vddd 0 pd clk t0 t1 t2 t3 t4 VREF READY low f0 f1 f2 VREF1V0 crabgap
 CL VREF 0 5p
+CL1V0 VREF1V0 0 5p
 CR READY 0 10f
 
 * rshunt 1e12 as in the wake deck: with the npn dummies left out of the extracted core, ss_cold

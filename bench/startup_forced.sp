@@ -19,10 +19,14 @@ Rt1 low t1 1k
 Rt2 low t2 1k
 Rt3 low t3 1k
 Rt4 vddd t4 1k
-XSEQ clk pd alive en kick_seq pre_seq ready vddd 0 crabgap_seq
-XDUT vdda 0 en kick_in pre_in t0 t1 t2 t3 t4 VREF alive crabgap_analog
+Rf0 low f0 1k
+Rf1 low f1 1k
+Rf2 vddd f2 1k
+XSEQ clk pd alive low en kick_seq pre_seq ready en1v0_on vddd 0 crabgap_seq
+XDUT vdda 0 en kick_in pre_in t0 t1 t2 t3 t4 VREF alive en1v0_on f0 f1 f2 VREF1V0 crabgap_analog
 CW_ALIVE alive 0 10f  ; estimate, as in crabgap
 CL VREF 0 5p
+CL1V0 VREF1V0 0 5p
 CR ready 0 10f
 
 .option method=gear reltol=1e-4 abstol=1e-11

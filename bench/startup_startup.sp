@@ -4,4 +4,5 @@ Crabgap start-up: VREF 20 us after PD falls with no clock, start-up block drawn
 .include circuit/crabgap_ota.spice
 .include circuit/crabgap_trim.spice
 .include circuit/crabgap_buf.spice
+.include circuit/crabgap_buf1v0.spice
 .include bench/startup.inc

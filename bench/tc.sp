@@ -1,4 +1,5 @@
 Crabgap tc: box temperature coefficient of VREF over 0 to 85 C at mid code
+.param en1v0=0
 .include bench/analog_rig.inc
 
 .control

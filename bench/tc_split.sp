@@ -13,8 +13,12 @@ Rt1 low t1 1k
 Rt2 low t2 1k
 Rt3 low t3 1k
 Rt4 en_src t4 1k
-XDUT vdda 0 en kick pre t0 t1 t2 t3 t4 VREF ALIVE crabgap_analog
+Rf0 low f0 1k
+Rf1 low f1 1k
+Rf2 en_src f2 1k
+XDUT vdda 0 en kick pre t0 t1 t2 t3 t4 VREF ALIVE low f0 f1 f2 VREF1V0 crabgap_analog
 CL VREF 0 5p
+CL1V0 VREF1V0 0 5p
 
 .nodeset v(xdut.GP)={vdd-0.49} v(xdut.GC)={vdd-0.49} v(xdut.GCZ)={vdd-0.49} v(xdut.GCAS)={vdd-0.63}
 .nodeset v(xdut.VA)=0.65 v(xdut.VB)=0.65 v(xdut.VC)=0.65 v(xdut.T31)=0.64 v(VREF)=0.6 v(xdut.VTAP)=0.6

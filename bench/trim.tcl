@@ -8,9 +8,11 @@ namespace eval trim {
     variable codes 32
     variable first_codes {8 24}
     variable max_runs 5
+    # TRIM1V0 stays at its nominal code, with the second output off
+    variable fine_nominal 4
 
     # run timing, us
-    variable first_us 20
+    variable first_us 8
     variable step_us 8
     variable edge_us 0.01
 
@@ -39,10 +41,12 @@ proc trim::check_code {code} {
     return $code
 }
 
-proc trim::code_bits {code} {
-    check_code $code
+proc trim::code_bits {code {width 5}} {
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $width)} {
+        error "no such code: '$code'"
+    }
     set bits {}
-    for {set i 0} {$i < 5} {incr i} {
+    for {set i 0} {$i < $width} {incr i} {
         lappend bits [expr {($code >> $i) & 1}]
     }
     return $bits
@@ -69,59 +73,89 @@ proc trim::plateau_ends {count} {
     return $ends
 }
 
-proc trim::deck {codes header netlist analog {leaves {}}} {
+# PWL sources of a code's bits, NAME0 first, one level per plateau
+proc trim::bit_sources {name width codes ends} {
     variable edge_us
+    set levels [list 0 "\{vddd\}"]
+    set net [string tolower $name]
+    set lines {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        set level [lindex $levels [lindex [code_bits [lindex $codes 0] $width] $bit]]
+        set points [list 0 $level]
+        foreach code [lrange $codes 1 end] end [lrange $ends 0 end-1] {
+            set next [lindex $levels [lindex [code_bits $code $width] $bit]]
+            lappend points ${end}u $level [expr {$end + $edge_us}]u $next
+            set level $next
+        }
+        lappend lines "V$name$bit $net${bit}_drive 0 pwl([join $points])" "R$name$bit $net${bit}_drive $name$bit 1k"
+    }
+    return $lines
+}
+
+proc trim::deck {codes header netlist analog {leaves {}}} {
+    variable fine_nominal
+    set fines [lrepeat [llength $codes] $fine_nominal]
+    return [plateau_deck "R3 code search, codes $codes" $codes $codes $fines 0 $header $netlist $analog $leaves]
+}
+
+# One plateau per label, with R3 code and TRIM1V0 code from the lists of the same length.
+# With enable at 1 the second output runs and VREF1V0 is measured as well.
+proc trim::plateau_deck {title labels codes fines enable header netlist analog {leaves {}}} {
     if {![llength $codes]} {
         error "no codes to simulate"
     }
-    foreach code $codes {
+    if {[llength $labels] != [llength $codes] || [llength $fines] != [llength $codes]} {
+        error "one label, R3 code and TRIM1V0 code needed for each plateau"
+    }
+    foreach code $codes fine $fines {
         check_code $code
+        code_bits $fine 3
     }
     set ends [plateau_ends [llength $codes]]
     set stop [lindex $ends end]
 
-    set lines [list "R3 code search, codes $codes" ".include $header" ".include $netlist"]
+    set lines [list $title ".include $header" ".include $netlist"]
     foreach leaf $leaves {
         lappend lines ".include $leaf"
     }
     lappend lines ".include $analog"
     lappend lines "* the search is defined at 27 C whatever the corner's temperature" ".temp 27"
-    # abstol as in the other start-up transients: with the default, mismatch sample 28 at tt
-    # stopped on "timestep too small" at an npn while the core started (doc/design_notes.rst)
-    # rshunt 1e12 and vntol 1e-7 as in the wake deck: with either alone some mismatch samples
-    # still stopped on "timestep too small" at an npn of Q2 as the core started
     lappend lines ".option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 vntol=1e-7"
 
-    # supply ramp, then enable
-    lappend lines "VSUPPLY VDDA 0 pwl(0 0 1u {vdd})"
-    lappend lines "VEN en_drive 0 pwl(0 0 2u 0 2.01u {vddd})" "REN en_drive EN_IN 1k"
+    # Powered and enabled from the start, so the run begins at the running operating point.
+    # A start-up before the first plateau stopped some mismatch samples on "timestep too
+    # small" at an npn, with every step limit down to 10 ns (doc/design_notes.rst); the
+    # start-up is the startup and wake benches' part.
+    lappend lines "VSUPPLY VDDA 0 {vdd}"
+    lappend lines "VEN en_drive 0 {vddd}" "REN en_drive EN_IN 1k"
     lappend lines "VKICK kick_drive 0 0" "RKICK kick_drive KICK_IN 1k"
     lappend lines "VPRE pre_drive 0 0" "RPRE pre_drive PRE_IN 1k"
-
-    # code bits, one plateau per code
-    set levels [list 0 "\{vddd\}"]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set level [lindex $levels [lindex [code_bits [lindex $codes 0]] $bit]]
-        set points [list 0 $level]
-        foreach code [lrange $codes 1 end] end [lrange $ends 0 end-1] {
-            set next [lindex $levels [lindex [code_bits $code] $bit]]
-            lappend points ${end}u $level [expr {$end + $edge_us}]u $next
-            set level $next
-        }
-        lappend lines "VTRIM$bit trim${bit}_drive 0 pwl([join $points])" "RTRIM$bit trim${bit}_drive TRIM$bit 1k"
+    lappend lines "VEN1V0 en1v0_drive 0 [expr {$enable ? "{vddd}" : 0}]" "REN1V0 en1v0_drive EN1V0_IN 1k"
+    lappend lines ".nodeset v(xanalog.GP)={vdd-0.49} v(xanalog.GC)={vdd-0.49} v(xanalog.GCZ)={vdd-0.49} v(xanalog.GCAS)={vdd-0.63}" \
+        ".nodeset v(xanalog.VA)=0.65 v(xanalog.VB)=0.65 v(xanalog.VC)=0.65 v(xanalog.T31)=0.64 v(VREF)=0.6 v(xanalog.VTAP)=0.6"
+    if {$enable} {
+        lappend lines ".nodeset v(VREF1V0)=1.0 v(xanalog.TAP1V0)=0.6"
     }
 
-    lappend lines "XANALOG VDDA 0 EN_IN KICK_IN PRE_IN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF ALIVE crabgap_analog"
-    lappend lines "CLOAD VREF 0 5p" "CALIVE ALIVE 0 5f"
-    # 10 ns step limit as in the start-up bench: with 50 ns, and later with 20 ns, some
-    # mismatch samples at tt stopped on "timestep too small" at an npn as the core started
-    lappend lines ".tran 10n ${stop}u 0 10n"
+    # code bits, one plateau per code
+    lappend lines {*}[bit_sources TRIM 5 $codes $ends] {*}[bit_sources F 3 $fines $ends]
+
+    lappend lines "XANALOG VDDA 0 EN_IN KICK_IN PRE_IN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF ALIVE" \
+        "+ EN1V0_IN F0 F1 F2 VREF1V0 crabgap_analog"
+    lappend lines "CLOAD VREF 0 5p" "CLOAD1V0 VREF1V0 0 5p" "CALIVE ALIVE 0 5f"
+    lappend lines ".tran 10n ${stop}u 0 50n"
 
     # last microsecond of each plateau, and one 2 us earlier for settling
-    foreach code $codes end $ends {
-        lappend lines ".meas tran vref_$code avg v(VREF) from=[expr {$end - 1}]u to=${end}u"
-        lappend lines ".meas tran early_$code avg v(VREF) from=[expr {$end - 3}]u to=[expr {$end - 2}]u"
-        lappend lines ".meas tran supply_$code avg i(VSUPPLY) from=[expr {$end - 1}]u to=${end}u"
+    foreach label $labels end $ends {
+        set last "from=[expr {$end - 1}]u to=${end}u"
+        set early "from=[expr {$end - 3}]u to=[expr {$end - 2}]u"
+        lappend lines ".meas tran vref_$label avg v(VREF) $last"
+        lappend lines ".meas tran early_$label avg v(VREF) $early"
+        lappend lines ".meas tran supply_$label avg i(VSUPPLY) $last"
+        if {$enable} {
+            lappend lines ".meas tran vref1v0_$label avg v(VREF1V0) $last"
+            lappend lines ".meas tran early1v0_$label avg v(VREF1V0) $early"
+        }
     }
     lappend lines ".end"
     return "[join $lines \n]\n"
@@ -129,13 +163,14 @@ proc trim::deck {codes header netlist analog {leaves {}}} {
 
 # One log line per measure, "name = value from= t1 to= t2" as ngspice prints it.
 # Every measure asked for must be there once, as a plain number over a real window.
-proc trim::parse_log {text codes} {
+proc trim::parse_log {text codes {kinds {vref early supply}}} {
     set found [dict create]
+    set wanted "^\\s*([join $kinds |])_\[0-9\]+\\s*="
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted} $line]} {
             error "ngspice: [string trim $line]"
         }
-        if {![regexp {^\s*(vref|early|supply)_[0-9]+\s*=} $line]} {
+        if {![regexp $wanted $line]} {
             continue
         }
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$} $line -> name value from to]} {
@@ -155,7 +190,7 @@ proc trim::parse_log {text codes} {
     set table [dict create]
     foreach code $codes {
         check_code $code
-        foreach kind {vref early supply} {
+        foreach kind $kinds {
             if {![dict exists $found ${kind}_$code]} {
                 error "measure ${kind}_$code missing"
             }
@@ -193,12 +228,25 @@ proc trim::check_running {table} {
     }
 }
 
-# Least-squares line through the measured codes, solved for the target.
-proc trim::predict {table} {
+# What a search aims at: the figure in each table entry, its target, the number of
+# codes, the plausible rise per code in V and the runs allowed in all. An axis may also
+# name a check, which walk runs on the whole table after each run.
+proc trim::r3_axis {} {
     variable target
     variable codes
     variable min_slope
     variable max_slope
+    variable max_runs
+    return [dict create key vref target $target codes $codes \
+        min_slope $min_slope max_slope $max_slope max_runs $max_runs]
+}
+
+# Least-squares line through the measured codes, solved for the target.
+proc trim::predict {table {axis {}}} {
+    if {$axis eq {}} {
+        set axis [r3_axis]
+    }
+    dict with axis {}
     if {[dict size $table] < 2} {
         error "need two codes to predict, got [dict size $table]"
     }
@@ -208,7 +256,7 @@ proc trim::predict {table} {
     dict for {code entry} $table {
         incr n
         set sx [expr {$sx + $code}]
-        set sy [expr {$sy + [dict get $entry vref]}]
+        set sy [expr {$sy + [dict get $entry $key]}]
     }
     set mx [expr {$sx / $n}]
     set my [expr {$sy / $n}]
@@ -216,28 +264,31 @@ proc trim::predict {table} {
     set sxy 0.0
     dict for {code entry} $table {
         set sxx [expr {$sxx + ($code - $mx) ** 2}]
-        set sxy [expr {$sxy + ($code - $mx) * ([dict get $entry vref] - $my)}]
+        set sxy [expr {$sxy + ($code - $mx) * ([dict get $entry $key] - $my)}]
     }
     if {$sxx == 0} {
         error "need two different codes to predict"
     }
     set slope [expr {$sxy / $sxx}]
     if {$slope < $min_slope || $slope > $max_slope} {
-        error "VREF moves [format %.3g [expr {1e3 * $slope}]] mV per code, outside [expr {1e3 * $min_slope}] to [expr {1e3 * $max_slope}]"
+        error "[string toupper $key] moves [format %.3g [expr {1e3 * $slope}]] mV per code,\
+            outside [expr {1e3 * $min_slope}] to [expr {1e3 * $max_slope}]"
     }
     set code [expr {round($mx + ($target - $my) / $slope)}]
     return [expr {min(max($code, 0), $codes - 1)}]
 }
 
 # Nearest to the target. A tie goes to the lower code.
-proc trim::nearest {table} {
-    variable target
+proc trim::nearest {table {axis {}}} {
+    if {$axis eq {}} {
+        set axis [r3_axis]
+    }
     if {![dict size $table]} {
         error "no codes measured"
     }
     set best {}
     foreach code [lsort -integer [dict keys $table]] {
-        set distance [expr {abs([dict get $table $code vref] - $target)}]
+        set distance [expr {abs([dict get $table $code [dict get $axis key]] - [dict get $axis target])}]
         if {$best eq {} || $distance < $best_distance} {
             set best $code
             set best_distance $distance
@@ -247,11 +298,13 @@ proc trim::nearest {table} {
 }
 
 # Codes from the list that are in range and not measured yet
-proc trim::unmeasured {table candidates} {
-    variable codes
+proc trim::unmeasured {table candidates {axis {}}} {
+    if {$axis eq {}} {
+        set axis [r3_axis]
+    }
     set result {}
     foreach code $candidates {
-        if {$code >= 0 && $code < $codes && ![dict exists $table $code] && $code ni $result} {
+        if {$code >= 0 && $code < [dict get $axis codes] && ![dict exists $table $code] && $code ni $result} {
             lappend result $code
         }
     }
@@ -263,52 +316,73 @@ proc trim::unmeasured {table candidates} {
 # measure takes a list of codes and a run index, and returns their table.
 proc trim::search {measure} {
     variable first_codes
-    variable max_runs
     set table [{*}$measure $first_codes 0]
-    set guess [predict $table]
-    set todo [unmeasured $table [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]]
+    return [walk $measure $table [predict $table]]
+}
+
+# The table's runs count as the first, so the next is run 1.
+proc trim::walk {measure table guess {axis {}}} {
+    if {$axis eq {}} {
+        set axis [r3_axis]
+    }
+    set todo [unmeasured $table [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] $axis]
     for {set run 1} {1} {incr run} {
         if {![llength $todo]} {
-            set best [nearest $table]
-            set todo [unmeasured $table [list [expr {$best - 1}] [expr {$best + 1}]]]
+            set best [nearest $table $axis]
+            set todo [unmeasured $table [list [expr {$best - 1}] [expr {$best + 1}]] $axis]
             if {![llength $todo]} {
                 return $table
             }
         }
-        if {$run >= $max_runs} {
+        if {$run >= [dict get $axis max_runs]} {
             error "best code still moving after $run runs"
         }
         set table [dict merge $table [{*}$measure $todo $run]]
+        if {[dict exists $axis check]} {
+            {*}[dict get $axis check] $table
+        }
         set todo {}
     }
 }
 
-proc trim::error_pct {vref} {
-    variable target
-    return [expr {100.0 * abs($vref - $target) / $target}]
+proc trim::error_pct {value {target {}}} {
+    if {$target eq {}} {
+        set target $::trim::target
+    }
+    return [expr {100.0 * abs($value - $target) / $target}]
 }
 
+# Writes the deck as NAME.sp in the run folder, runs ngspice on it and reads NAME.log.
 # Every run is a separate ngspice call on the same netlist and seed, so it draws the
 # same mismatch sample.
-proc trim::simulate {codes index} {
+proc trim::run {name text codes kinds} {
     global env
-    variable root
-    set deck [file join $env(SIGNOFF_DIR) trim_$index.sp]
-    set log [file join $env(SIGNOFF_DIR) trim_$index.log]
+    set deck [file join $env(SIGNOFF_DIR) $name.sp]
+    set log [file join $env(SIGNOFF_DIR) $name.log]
     set channel [open $deck w]
-    variable leaves
-    set paths {}
-    foreach leaf $leaves {
-        lappend paths [file join $root $leaf]
-    }
-    puts -nonewline $channel [deck $codes $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-        [file join $root circuit crabgap_analog.spice] $paths]
+    puts -nonewline $channel $text
     close $channel
 
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "ngspice failed on codes $codes, see $log: $message"
     }
-    set table [parse_log [read_file $log] $codes]
+    return [parse_log [read_file $log] $codes $kinds]
+}
+
+# Leaves outside the configuration, as absolute paths, then the level above
+proc trim::includes {} {
+    global env
+    variable root
+    variable leaves
+    set paths {}
+    foreach leaf $leaves {
+        lappend paths [file join $root $leaf]
+    }
+    return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root circuit crabgap_analog.spice] $paths]
+}
+
+proc trim::simulate {codes index} {
+    set table [run trim_$index [deck $codes {*}[includes]] $codes {vref early supply}]
     dict for {code entry} $table {
         puts [format "code %2d: VREF %.3f mV, VDDA %.2f uA" $code \
             [expr {1e3 * [dict get $entry vref]}] [supply_ua $entry]]
@@ -317,7 +391,7 @@ proc trim::simulate {codes index} {
     return $table
 }
 
-proc trim::main {args} {
+proc trim::setup {args} {
     global env
     variable root
     variable leaves $args
@@ -330,7 +404,10 @@ proc trim::main {args} {
     }
     set root [pwd]
     cd $env(SIGNOFF_DIR)
+}
 
+proc trim::main {args} {
+    setup {*}$args
     set table [search trim::simulate]
     set best [nearest $table]
     set vref [dict get $table $best vref]

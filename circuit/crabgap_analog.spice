@@ -1,5 +1,6 @@
-* crabgap_analog: core, two OTAs, start-up, trim and buffer, with controls re-driven on VDDA
+* crabgap_analog: core, two OTAs, start-up, trim and both buffers, with controls re-driven on VDDA
 .subckt crabgap_analog VDDA VSS EN_IN KICK_IN PRE_IN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF ALIVE
++ EN1V0_IN F0 F1 F2 VREF1V0
 
 * controls re-driven by VDDA inverters, so unequal supplies never leave a switch half on
 XMEN1P EN_N EN_IN VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -14,6 +15,10 @@ XMPR1P PRE_N PRE_IN VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 XMPR1N PRE_N PRE_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPR2P PRE PRE_N VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPR2N PRE PRE_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMON1P ON1V0_N EN1V0_IN VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMON1N ON1V0_N EN1V0_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMON2P ON1V0 ON1V0_N VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMON2N ON1V0 ON1V0_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * blocks
 XCORE VDDA VSS EN EN_N GP GC GCZ GCAS VA VB VC IB_OTA1 IB_OTA2 IB_BUF IB_DET IB_REP
@@ -26,6 +31,7 @@ XTRIM VDDA VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + VTAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 crabgap_trim
 XBUF VDDA VSS VTAP VREF VREF IB_BUF EN EN_N PRE PRE_N crabgap_buf
+XBUF1V0 VDDA VSS VTAP TAP1V0 TAP1V0 VREF1V0 IB_BUF ON1V0 ON1V0_N F0 F1 F2 crabgap_buf1v0
 
 CW_EN EN VSS 30f  ; estimate, EN spans every block
 CW_VTAP VTAP VSS 10f  ; estimate

@@ -8,6 +8,7 @@ namespace eval mc {
         tc   box_ppm  max {at most 120 (tc_box_mismatch)}
         trim error_pct max {at most 0.4 (trimmed_error_mismatch)}
         psrr psrr_db  min {at least 40 (psrr_10k)}
+        trim1v0 error_pct max {at most 0.5 (vref1v0_level_mismatch)}
     }
 }
 

@@ -6,6 +6,7 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(CRABGAP_ROOT)/rtl/crabgap_seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(CRABGAP_ROOT)/flow/crabgap_seq.sdc
+export CRABGAP_SDC        = $(CRABGAP_ROOT)/flow/crabgap_seq.sdc
 
 # Repair at both corners
 export CORNERS           = slow fast
@@ -21,6 +22,7 @@ export PLACE_DENSITY     = 0.4
 # The Liberty fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export POST_CTS_TCL     = $(CRABGAP_ROOT)/flow/post_cts.tcl
 
 # Routing
 export MAKE_TRACKS   = $(CRABGAP_ROOT)/flow/make_tracks.tcl

@@ -25,6 +25,7 @@ proc read_text {path} {
 proc corner_timing {library results} {
   read_liberty $library
   read_db $results/6_final.odb
+  set ::clock_tree_built 1
   read_sdc $::flow_dir/$::design.sdc
   set_propagated_clock [all_clocks]
   read_spef $results/6_final.spef

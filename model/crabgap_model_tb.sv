@@ -13,18 +13,24 @@ module crabgap_model_tb;
   logic       pd = 1'b1;
   logic       clk = 1'b0;
   logic [4:0] trim = 5'd16;
+  logic       en1v0 = 1'b0;
+  logic [2:0] trim1v0 = 3'd4;
   real        vref;
+  real        vref1v0;
   logic       ready;
 
   crabgap_model #(`CRABGAP_MODEL_PARAMS) dut (
-    .VDDA  (vdda),
-    .VDDD  (vddd),
-    .PD    (pd),
-    .CLK   (clk),
-    .TRIM  (trim),
-    .TEMP_C(temp_c),
-    .VREF  (vref),
-    .READY (ready)
+    .VDDA   (vdda),
+    .VDDD   (vddd),
+    .PD     (pd),
+    .CLK    (clk),
+    .TRIM   (trim),
+    .EN1V0  (en1v0),
+    .TRIM1V0(trim1v0),
+    .TEMP_C (temp_c),
+    .VREF   (vref),
+    .VREF1V0(vref1v0),
+    .READY  (ready)
   );
 
   // 10 MHz, first rising edge at 24 ns as in bench/wake.sp
@@ -52,13 +58,15 @@ module crabgap_model_tb;
     // settled within 1e-9 of a step before a point is read
     settle_ns = 21.0 * (dut.SETTLE_TAU_NS + dut.PRE_TAU_NS) + 100.0;
 
-    // one wake, then the settled VREF at each line of the file: temperature, VDDA, code
+    // one wake with both outputs on, then the settled VREF and VREF1V0 at each line of the
+    // file: temperature, VDDA, code
     if ($value$plusargs("points=%s", points_file)) begin
       channel = $fopen(points_file, "r");
       if (channel == 0) begin
         $display("error: cannot read %s", points_file);
         $finish;
       end
+      en1v0 = 1'b1;
       #1001 pd = 1'b0;
       wait (ready === 1'b1);
       index = 0;
@@ -71,6 +79,7 @@ module crabgap_model_tb;
         trim   = code[4:0];
         #(settle_ns);
         $display("vref %0d %.6f %.4f %0d %.9f", index, temp_c, vdda, trim, vref);
+        $display("vref1v0 %0d %.9f", index, vref1v0);
         index++;
       end
       $fclose(channel);

@@ -2,8 +2,9 @@
 // PD resets every flop asynchronously and EN is PD inverted, so the analog blocks
 // power down and wake without a clock. Once the released PD has passed two
 // synchroniser flops, a counter gives KICK and then PRE, waits for the synchronised
-// ALIVE and runs on to READY. The clock of every flop is then stopped by
-// sg13g2_lgcp_1 until PD is asserted again.
+// ALIVE and runs on to READY, after which sg13g2_lgcp_1 stops the clock of every flop
+// until PD is asserted again. EN1V0 is latched only while PD is high, so the second
+// output is switched at a wake and never under a READY already given.
 
 module crabgap_seq #(
   parameter int KICK_CYCLES = 4,
@@ -13,10 +14,12 @@ module crabgap_seq #(
   input  logic CLK,
   input  logic PD,
   input  logic ALIVE,
+  input  logic EN1V0,
   output logic EN,
   output logic KICK,
   output logic PRE,
-  output logic READY
+  output logic READY,
+  output logic EN1V0_ON
 );
 
   localparam int SETTLE_START = KICK_CYCLES + PRE_CYCLES;
@@ -26,8 +29,17 @@ module crabgap_seq #(
   logic [1:0]       run_sync, alive_sync;
   logic [WIDTH-1:0] count, count_next;
   logic             kick_next, pre_next, ready_next;
+  logic             en1v0_held;
 
   assign EN = ~PD;
+
+  // Second output, taken while powered down (sg13g2_dlhq_1)
+  always_latch begin
+    if (PD)
+      en1v0_held <= EN1V0;
+  end
+
+  assign EN1V0_ON = EN & en1v0_held;
 
   // Stop every flop once READY is set. PD clears READY, which opens the gate again.
   sg13g2_lgcp_1 clock_gate (

@@ -3,7 +3,7 @@
 # usage: tclsh rtl/seq_spice.tcl build/crabgap_seq.blif build/crabgap_seq.spice
 
 set top_name  crabgap_seq
-set top_ports {CLK PD ALIVE EN KICK PRE READY VDDD VSS}
+set top_ports {CLK PD ALIVE EN1V0 EN KICK PRE READY EN1V0_ON VDDD VSS}
 set supplies  {VDD VDDD VSS VSS}
 set kit_spice $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -258,7 +258,8 @@ test tail-4 {a distance that grows after its first peak} -body {
 # parameters from synthetic block figures, then the same DC value back
 proc synthetic_blocks {} {
     set known {vbe {0.63 -1.2e-3 3.5} dvbe {1.02 1.7e-4} ota1 {-4e-5 -3e-7 0} ota2 {-1.9e-3 1e-5 5e-8}
-        buffer {3e-5 2e-6 1e-8} r1 28000 r2 210000 r3 121000}
+        buffer {3e-5 2e-6 1e-8} buffer1v0 {2e-5 -1e-6 5e-9} fine_step 1.25e-3
+        r1 28000 r2 210000 r3 121000}
     set cases {}
     set core {}
     set ladder {}
@@ -281,6 +282,12 @@ proc synthetic_blocks {} {
         dict set core core_vc_$label $vc
         dict set core core_t16_$label $t16
         dict set buffer buffer_offset_$label [fit::quadratic_at [dict get $known buffer] $temp 27]
+        dict set buffer buffer1v0_out_$label [expr {5.0 / 3.0 * $t16 + [fit::quadratic_at [dict get $known buffer1v0] $temp 27]}]
+    }
+    set t16 [dict get $core core_t16_t27]
+    foreach fine {0 7} {
+        dict set buffer buffer1v0_code$fine [expr {5.0 / 3.0 * (1 + [dict get $known fine_step] * ($fine - 4)) * $t16
+            + [lindex [dict get $known buffer1v0] 0]}]
     }
     foreach temp {0 27 85} {
         dict set ladder ladder_r1_t$temp [dict get $known r1]
@@ -311,6 +318,14 @@ test parameters-5 {DC value against the blocks at 85 C} -body {
     set expected [expr {[dict get $block_core core_t16_t85] + [dict get $block_buffer buffer_offset_t85]}]
     expr {[model::dc_value $fitted 85 1.2 16] - $expected}
 } -match close -result {0 1e-9}
+test parameters-5b {second output: gain, fine step and offset} -body {
+    list [dict get $fitted GAIN1V0] [dict get $fitted FINE_STEP] [dict get $fitted BUF1V0_OFFSET] \
+        [dict get $fitted BUF1V0_OFFSET_SLOPE]
+} -match near -result [list [expr {5 / 3.0}] 1.25e-3 2e-5 -1e-6]
+test parameters-5c {VREF1V0 against the blocks at 0 C} -body {
+    set expected [dict get $block_buffer buffer1v0_out_t0]
+    expr {[model::dc_value1v0 $fitted 0 1.2 16 4] - $expected}
+} -match close -result {0 1e-9}
 test parameters-6 {a missing block figure} -body {
     model::parameters 1.2 [dict remove $block_core core_vc_t27] $block_ladder $block_buffer
 } -returnCodes error -match glob -result {key "core_vc_t27" not known*}
@@ -329,6 +344,16 @@ test icarus-1 {model VREF against the fit's own DC value} -body {
     foreach point $points value $values {
         lassign $point temp supply code
         set worst [expr {max($worst, abs($value - [model::dc_value $fitted $temp $supply $code]))}]
+    }
+    set worst
+} -match close -result {0 1e-8}
+test icarus-1b {model VREF1V0 against the fit's own DC value} -body {
+    set points {{0 1.2 16} {85 1.2 16} {27 1.2 0}}
+    model::model_points $icarus_dir $points values1v0
+    set worst 0.0
+    foreach point $points value $values1v0 {
+        lassign $point temp supply code
+        set worst [expr {max($worst, abs($value - [model::dc_value1v0 $fitted $temp $supply $code 4]))}]
     }
     set worst
 } -match close -result {0 1e-8}

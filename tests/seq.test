@@ -21,10 +21,10 @@ proc reset_log {name} {
 # self-checking bench
 test bench-1 {clean run} -body {
     bench_log seq_tb_good.log
-} -result {0 43}
+} -result {0 58}
 test bench-2 {planted fault, misses counted} -body {
     bench_log seq_tb_fault.log
-} -result {3 43}
+} -result {5 58}
 test bench-3 {run cut short} -body {
     bench_log seq_tb_unfinished.log
 } -returnCodes error -result {seq_tb did not finish}

@@ -203,8 +203,8 @@ test search-3 {best code keeps moving} -setup {
 # deck
 test deck-1 {code bits on the sources} -body {
     set text [trim::deck {16 5} header.spice cells.spice analog.spice]
-    list [regexp {\nVTRIM4 trim4_drive 0 pwl\(0 \{vddd\} 20u \{vddd\} 20.01u 0\)\n} $text] \
-        [regexp {\nVTRIM0 trim0_drive 0 pwl\(0 0 20u 0 20.01u \{vddd\}\)\n} $text]
+    list [regexp {\nVTRIM4 trim4_drive 0 pwl\(0 \{vddd\} 8u \{vddd\} 8.01u 0\)\n} $text] \
+        [regexp {\nVTRIM0 trim0_drive 0 pwl\(0 0 8u 0 8.01u \{vddd\}\)\n} $text]
 } -result {1 1}
 test deck-2 {includes, load and temperature} -body {
     set text [trim::deck {16} header.spice cells.spice analog.spice]
@@ -215,12 +215,17 @@ test deck-2b {leaves outside the configuration come before the level above} -bod
     set text [trim::deck {16} header.spice cells.spice analog.spice {core.spice ota.spice}]
     regexp {\n\.include cells\.spice\n\.include core\.spice\n\.include ota\.spice\n\.include analog\.spice\n} $text
 } -result 1
-test deck-2c {the start-up transient's solver options} -body {
+test deck-2c {the solver options of the decks} -body {
     regexp {\n\.option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 vntol=1e-7\n} [trim::deck {16} h n a]
 } -result 1
+test deck-2d {powered and enabled from the start, near the running operating point} -body {
+    set text [trim::deck {16} h n a]
+    list [regexp {\nVSUPPLY VDDA 0 \{vdd\}\n} $text] [regexp {\nVEN en_drive 0 \{vddd\}\n} $text] \
+        [regexp {\n\.nodeset v\(xanalog\.GP\)=\{vdd-0\.49\}} $text] [regexp {VREF1V0\)=} $text]
+} -result {1 1 1 0}
 test deck-3 {last window ends with the run} -body {
     set text [trim::deck {8 24 3} h n a]
-    list [regexp {\.tran 10n 36u } $text] [regexp {vref_3 avg v\(VREF\) from=35u to=36u} $text]
+    list [regexp {\.tran 10n 24u 0 50n} $text] [regexp {vref_3 avg v\(VREF\) from=23u to=24u} $text]
 } -result {1 1}
 test deck-4 {no codes} -body {
     trim::deck {} h n a
