@@ -18,6 +18,12 @@ classic bandgap. A 5-bit code picks one of 32 taps of R3 (about 0.5 % a step, co
 nominal), and a two-stage Miller follower buffers the tap. The R3 code is found once per part
 by a measurement script, not by on-chip logic.
 
+A second buffer gives VREF1V0 = 5/3 of the tap, 1.000 V into up to 5 pF, while EN1V0 is 1. It
+is a two-stage Miller amplifier whose feedback string of matched rhigh units sets the 5/3, so
+the R3 code moves both outputs together. A fine tap of that string, TRIM1V0[2:0], takes up
+what the R3 code and the two buffers' offsets leave over, in steps of about 0.23%, and the
+measurement script sets it after the R3 code.
+
 Pins
 ----
 
@@ -51,7 +57,18 @@ Pins
      - 600 mV into at most 5 pF, pulled to VSS in power-down
    * - READY
      - output
-     - 1 once VREF is within 0.5 % of its final value
+     - 1 once VREF is within 0.5 % of its final value, and VREF1V0 too while EN1V0 is 1
+   * - EN1V0
+     - input
+     - 1 turns on the second output from the next wake; 0 holds its buffer off and VREF1V0
+       at VSS. The sequencer takes it only while PD is 1.
+   * - TRIM1V0[2:0]
+     - input
+     - fine tap of the second output's feedback string, static, 4 nominal, about 0.23 % a
+       step, a higher code gives a higher VREF1V0
+   * - VREF1V0
+     - output
+     - 1.000 V into at most 5 pF while EN1V0 is 1, pulled to VSS otherwise and in power-down
 
 Operating conditions
 --------------------
@@ -66,8 +83,8 @@ Operating conditions
      - 1.14 to 1.32 V
    * - Temperature
      - 0 to 85 C
-   * - Load on VREF
-     - up to 5 pF
+   * - Load on VREF and on VREF1V0
+     - up to 5 pF each
    * - CLK
      - 10 MHz
    * - Corners of the results
@@ -87,8 +104,14 @@ the count goes back, so READY never comes less than a full settling count after 
 clears everything again at once, and a second wake after a short power-down behaves as the
 first.
 
+EN1V0 is taken by a latch that is open only while PD is 1, so a change while the macro runs
+takes effect at the next wake, and READY always covers both outputs. The second buffer runs
+while EN is high and the latched EN1V0 is 1. It has no precharge: VREF1V0 follows VTAP up as
+the core starts and settles within READY's count. On the way it overshoots toward VDDA (the
+peak is in the results table), so a load on VREF1V0 should wait for READY.
+
 .. image:: plots/wake.png
-   :alt: VREF, KICK, PRE and READY during a wake at tt
+   :alt: VREF, VREF1V0, KICK, PRE and READY during a wake at tt with EN1V0 at 1
 
 Results
 -------
@@ -301,6 +324,115 @@ own tables.
      - 0.84 uA
      - iq
 
+Second output
+-------------
+
+The results table above is that of commit 2b30dc9, before the second output. Commit 544c33e
+adds it, and its clean-clone CI run on six cores (2026-12-26 17:18 to 17:57 UTC) was stopped
+before its wake1v0 bench and fault checks had finished; every other bench of crabgap.toml and
+all seven configurations' DRC, LVS and rows had passed. Its figures for the second output, with
+EN1V0 at 1, and for the rows of the specification that the second output moved:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 10 10 10 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - VREF1V0 error after the R3 and TRIM1V0 searches, 27 C
+     - at most 0.5 %
+     - 0.1018
+     - 0.1149
+     - 0.0944
+     - trim1v0
+   * - VREF1V0 error after both searches, 30 mismatch samples (worst)
+     - at most 0.5 %
+     - 0.1290
+     - not run
+     - not run
+     - trim1v0
+   * - VREF1V0 box TC, 0 to 85 C, mid codes (worst supply)
+     - at most 80 ppm/C
+     - 5.43
+     - 13.03
+     - 12.91
+     - tc1v0
+   * - VREF1V0 line, 1.14 to 1.32 V, 27 C
+     - at most 3.3 mV
+     - 0.536
+     - 0.674
+     - 0.438
+     - line1v0
+   * - VREF1V0 PSRR at 10 kHz, 5 pF
+     - at least 40 dB
+     - 43.51
+     - 41.97
+     - 45.29
+     - psrr1v0
+   * - Second buffer phase margin, 5 pF, double injection
+     - at least 60 deg
+     - 73.1
+     - 73.2
+     - 73.0
+     - bufloop1v0
+   * - Second buffer phase margin, its own configuration (buf1v0_phase_margin)
+     - at least 60 deg
+     - 73.1
+     - 73.2
+     - 73.0
+     - bufloop1v0
+   * - Model's VREF1V0 against transistors, 0 to 85 C
+     - at most 1 mV
+     - 0.0988
+     - 0.1273
+     - 0.0948
+     - model
+   * - VREF1V0 at READY against its running DC value
+     - at most 0.5 %
+     - 0.0042
+     - 0.1286
+     - 0.0001
+     - wake1v0
+   * - Supply current with both outputs (row at tt only)
+     - at most 55 uA
+     - 48.21
+     - not run
+     - not run
+     - wake1v0
+   * - Box TC of VREF, 0 to 85 C (worst supply)
+     - at most 80 ppm/C
+     - 3.26
+     - 16.33
+     - 11.69
+     - tc
+   * - PSRR of VREF at 10 kHz
+     - at least 40 dB
+     - 43.66
+     - 42.07
+     - 45.56
+     - psrr
+   * - VDDA current in power-down, EN1V0 at 1 (row at ff_hot only)
+     - at most 200 nA
+     - not run
+     - not run
+     - 136.0
+     - iq
+   * - Supply current, EN1V0 at 0 (row at tt only)
+     - at most 40 uA
+     - 34.99
+     - not run
+     - not run
+     - iq
+
+The wake1v0 figures come from ``signoff sim`` runs of wake1v0 on this commit's netlist (2026-12-26 18:44 to 19:06 UTC); the two-core clean-clone CI run of the same commit gave the same at tt and ss_cold, and was still running at ff_hot.  The second buffer loads VTAP with its input pair's gates and takes IB_BUF through a
+switch, but the off NMOS of the switch on its cascode gates leaks from VTAP at ff_hot, which
+took VREF's box TC there from 8.65 to 11.69 ppm/C. EN1V0 cannot reach the analog part while PD
+is 1, so the power-down current is the same with EN1V0 at 0.
+
 Model
 -----
 
@@ -459,6 +591,10 @@ with zero errors and LVS against its schematic, each in its own configuration:
      - 74374
      - npn 16:128 as a centre block inside a ring of dummies; R1, R2 and R3 of one rppd unit
        on one centroid; PMOS mirror legs on one centroid
+   * - crabgap_buf1v0
+     - 30983
+     - input pair ABBA and its cascodes with end dummies, mirror side by side with dummies,
+       the 6 upper and 9 lower string units in one row on one centroid with end dummies
    * - crabgap_buf
      - 10781
      - input pair ABBA with end dummies, mirror side by side with dummies, output stage
@@ -483,6 +619,9 @@ OpenROAD flow but not yet placed with the analog leaves in one macro.
 .. image:: crabgap_buf_layout.png
    :alt: crabgap_buf layout
 
+.. image:: crabgap_buf1v0_layout.png
+   :alt: crabgap_buf1v0 layout
+
 .. image:: crabgap_startup_layout.png
    :alt: crabgap_startup layout
 
@@ -497,10 +636,12 @@ Sequencer timing
 
 The sequencer counts 10 MHz clocks from the release of PD: two synchroniser clocks, 4 of
 KICK, 8 of PRE, and READY at a count of 38 once the synchronised ALIVE is high. READY came
-3.925 us after PD fell at every corner (wake bench, CI run above). The self-checking bench
-around the RTL and the real-number model (bench/seq_tb.sv, ``signoff sim
-signoff/crabgap.toml seq``, in the CI run above) made 43 checks with no failure, and the
-reset test found no unknown output after PD rose (13 cases). The planted logic fault
+3.925 us after PD fell at every corner (wake bench, CI run above). EN1V0 is held by a latch
+that is open while PD is 1 (the kit's sg13g2_dlhq_1), and EN1V0_ON is EN and the latched value.
+The self-checking bench around the RTL and the real-number model (bench/seq_tb.sv, ``signoff
+sim signoff/crabgap.toml seq``, in the CI run above) made 58 checks with no failure, among
+them EN1V0 toggled while running (no change until the next wake) and during power-down (taken
+at the next wake), and the reset test found no unknown output after PD rose (14 cases). The planted logic fault
 alive_drop_holds_count, which lets a drop of ALIVE hold the count, was caught by the CI run's
 fault check (3 failed checks in a run of the same bench on a patched copy, 2026-12-26 03:19
 UTC).
@@ -518,12 +659,12 @@ with a 100 ns clock and a 5 % derate, early and late:
      - Fast corner
      - Limit
    * - Worst setup slack
-     - 8.777 ns
-     - 9.478 ns
+     - 8.771 ns
+     - 9.461 ns
      - at least 0
    * - Worst hold slack
-     - 0.418 ns
-     - 0.146 ns
+     - 0.423 ns
+     - 0.147 ns
      - at least 0
    * - Violations after detailed routing
      - 0
@@ -531,7 +672,10 @@ with a 100 ns clock and a 5 % derate, early and late:
      - at most 0
 
 The parasitics are the flow's single extraction at both corners, since the kit's OpenRCX
-rules have one model only, so the derate covers the nets as well.
+rules have one model only, so the derate covers the nets as well. PD is the latch's enable, so
+it gets a clock of its own once the clock tree is built (flow/post_cts.tcl), asynchronous to
+CLK, and EN1V0 is bound to it by the same 10 ns as PD and ALIVE; holding EN1V0 past the fall
+of PD is the chip's part.
 
 Curves
 ------
@@ -539,11 +683,16 @@ Curves
 .. image:: plots/vref_temperature.png
    :alt: VREF against temperature at tt, ss_cold and ff_hot, transistors and model
 
+.. image:: plots/vref1v0_temperature.png
+   :alt: VREF1V0 against temperature at tt, ss_cold and ff_hot
+
 .. image:: plots/psrr.png
    :alt: PSRR against frequency at tt, ss_cold and ff_hot
 
-The plots are drawn by ``make plots`` (plots/plots.tcl), last run on 2026-12-26 from 11:42 to
-11:53 UTC on the netlists of commit fdae386, every leaf drawn, with the model fitted by the
-``make model-records`` runs above; gnuplot was run again at 12:00 on the same data after the
-axis range and titles of plots/plots.tcl were changed. The lines are the extracted leaves
-(tc_curve and psrr_curve decks), the points the model.
+The plots are drawn by ``make plots`` (plots/plots.tcl), last run on 2026-12-26 from 17:19 to
+17:43 UTC on the netlists of commit 544c33e, every leaf drawn, with the model fitted by the
+``make model-records`` runs of the same call. In that commit the second buffer's cascode gates
+were switched by a transmission gate, whose off NMOS leaked from VTAP at ff_hot (design notes,
+The off buffer carried supply ripple into VTAP), so the ff_hot curve of VREF lies slightly
+apart from the final netlist's. The lines are the extracted leaves (tc_curve, tc1v0_curve and
+psrr_curve decks), the points the model.

@@ -483,6 +483,172 @@ on two cores stopped again at ss_cold, at 7.83 us at an npn of Q2 as the core tu
 the start-up bench now carries rshunt 1e12 as the wake deck does. Both configurations then met
 the row at every corner (598.87 mV at ss_cold, ``signoff sim -j 1``, 2026-12-26 11:56 UTC).
 
+Second output at 1.0 V
+----------------------
+
+crabgap_buf1v0 is the main buffer's two-stage Miller amplifier in a gain of 5/3 from VTAP. Its
+NMOS pair compares VTAP with a tap of a string of 15 rhigh units (6 above the tap, 9 below)
+and 10 short segments between them, and a three-level tree of transmission gates picks one of
+8 taps for TRIM1V0. The output stage is a PMOS of 80/1 um in weak inversion, which stays
+saturated with 140 mV across it at 1.14 V. The leaf's bias comes from the main buffer's bias
+line IB_BUF through a switch that is on only while the second output runs. The figures below
+are from ``signoff sim`` runs of 2026-12-26 unless they say otherwise.
+
+Loop gain of the second buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the main buffer's topology the loop gain was only 55.7 dB at tt, since the lv NMOS pair
+in weak inversion has an intrinsic gain near 30 (gds 0.92 uS at 1 uA). A gain error of 0.16%
+at 5/3 was too large a share of the level budget, so the pair is cascoded by NMOS devices
+whose gates follow VIN. VIN rises before VOUT at a wake, so the cascodes cannot lock the loop
+off, as gates on a string node could. Shorter cascodes have a higher threshold in this kit and
+left the pair 11 to 22 mV of drain-source voltage; at 80/1 um they leave it 60 mV at ss_cold,
+and the loop gain is 60.5 to 68.4 dB over tt, ss_cold, ff_hot and ss_hot (development decks on
+the leaf alone, 14:35 to 14:37 UTC).
+
+The first sizing was 0.75 mV off at the input, because the output PMOS carried about 14 uA
+against a mirror sized for 10 uA: the sink units carry more at a 1 V drain than the bias
+diode does. The sink now has 7 units and the mirror is 12/2 um, so stage 1 sits at the VSG
+that the output PMOS needs, and VREF1V0 at code 4 is within 0.003% of 5/3 of VIN at every
+corner.
+
+With Cc returned to stage 1 the PSRR at 10 kHz was 44.8 dB at tt and 41.5 dB at ss_hot on the
+leaf alone, and the phase margin 51 to 56 deg. Cc now returns to the cascode's source (Ahuja
+compensation), which raised the leaf's PSRR to 61 dB at ss_hot with the same Cc and removes the
+right-half-plane zero. Cc (36 x 36 um) was then set at ss_cold, the corner with the least
+margin.
+
+The off buffer carried supply ripple into VTAP
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the second output off, the main output's psrr fell from 43.70 to 43.03 dB at tt and from
+42.12 to 41.26 dB at ss_cold, and VTAP's own rejection from 49.10 to 47.98 dB at tt (the psrr
+deck run by hand with and without the leaf). In power-down the leaf pulls its mirror and
+stage 1 to VDDA, and the cascodes' gate overlap then coupled that ripple into VTAP, whose
+source is the R3 string at about 120 kOhm. The cascode gates now reach VIN through a switch
+that is on only while the leaf runs, and are held at VSS otherwise. psrr is back at 43.70 dB
+at tt on the same deck and at 42.07 dB at ss_cold with the leaf drawn.
+
+The switch is a transmission gate. Its off NMOS, from VIN to the grounded gate line, leaks at
+ff_hot enough to move VTAP, and tc_box at ff_hot rose from 8.80 to 11.30 ppm/C (schematic
+leaves, the same deck with and without that NMOS, 17:55 UTC), inside the row's 80 ppm/C. A
+PMOS alone, off with VSG at -0.72 V, took tc_box back to 9.14 ppm/C, but it charged the
+cascode gates so slowly at ss_cold that VREF1V0 was still 2.42 % off at READY, and the spec
+wake bench stopped on "timestep too small" at an npn at 1.61 us at ss_cold (clean-clone CI of
+that netlist, 2026-12-26 17:57 to 18:41 UTC). The transmission gate stays, and the leakage is
+left open: a gate line that needs no switch from VTAP is the next step.
+
+Fine trim range short of the mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With fine segments of 4/0.94 um (about 0.125% a step, -0.5 to +0.375% around code 4), the
+level row met its 30 mismatch samples at tt with a worst of 0.418% (sample 24), and the fine
+code sat at an end of its range in 7 of 30. The correction that the samples needed at their
+best R3 code had a standard deviation of 0.35%, from -0.73 to +0.78%, against the 0.24% that
+the offsets alone were expected to give. The segments are now 2/0.94 um, about 0.23% a step
+(-0.9 to +0.7%), and the same 30 samples gave a worst of 0.129% (sample 12), with codes 0
+and 7 chosen once each.
+
+Trim runs now start at the running operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the second output in crabgap_analog the trim decks, which ramped the supply and
+simulated the core's start-up before the first plateau, stopped again on "timestep too
+small" at an npn of the core about 3.6 us into the run: sample 30 of trim, and samples 19 and
+30 of trim1v0, at tt with the 10 ns step limit. A 5 ns limit let them finish, but the trim
+bench then took about 40 min for its 30 samples on two cores against 21 min. On 300 samples
+of the earlier decks two samples also stopped (Mismatch at tt). The search measures settled
+levels, and the start-up has its own benches, so every trim deck now starts powered and
+enabled from its DC operating point with the core's nodesets, with plateaus of 8 us and a
+50 ns step limit. Sample 19's deck ran in 12.8 s in place of 46 s at 10 ns and 70 s at 5 ns,
+and its VREF1V0 at codes 17 to 19 came within 3.3 uV of the 5 ns run's.
+
+VREF1V0 during a wake
+~~~~~~~~~~~~~~~~~~~~~
+
+The second buffer has no precharge. When PD falls its output follows VTAP up from VSS, and in
+the wake of ``make plots`` (wake_curve at tt, EN1V0 at 1, 17:43 UTC) it overshoots to about
+1.16 V, close to VDDA, rings down to 0.76 V and settles within 0.5 % about 2.3 us after PD
+falls, 1.7 us before READY. The overshoot comes while PRE holds the main buffer off and the
+core's tap is still rising; the second output's row only judges VREF1V0 at READY and later,
+and wake1v0 prints the peak (peak_mv) without a limit. A load that must not see more than
+VREF1V0 should wait for READY, as for VREF.
+
+Drawing the second buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PMOS row's 8 um fingers under a channel of about 13 tracks left P+ active more than 20 um
+from the only n-tap above the channel, which the kit's LU.a refused in 10 places. A second
+n-tap runs under the row inside the well.
+
+In the first layout the tap tree's nets (T0 to T7, PAIR0 to PAIR3, QUAD0 and QUAD1, TAP) ran on
+the spine and carried about 70 fF each, and the phase margin at tt was 69.9 deg against 80.7
+deg on the schematic. Taking all extracted capacitors away gave 83.2 deg, the tap tree's alone
+79.6 deg. Those nets now join their tracks on short Metal4 lines near their pins and the fine
+segments are drawn in reverse order, which leaves about 30 fF a node and 73.1 deg at tt. A
+first try at that spacing loop compared floating-point positions and never ended; the script
+now steps 0.9 um against a 0.8 um limit.
+
+EN1V0 latch in the flow
+~~~~~~~~~~~~~~~~~~~~~~~
+
+PD is the enable of the EN1V0 latch, and OpenSTA reports an unclocked latch unless PD has a
+clock. With a clock on PD for the whole flow, the clock tree builder took PD for a clock net
+and built a tree over the resets and EN1V0_ON, and the final report's image step then stopped
+on a pin with a null net and hung. The clock on PD is now made only once the tree is built
+(flow/post_cts.tcl sources the SDC again), asynchronous to CLK, with EN1V0 bound to it by the
+same 10 ns as PD and ALIVE.
+
+Crossings of the second output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings-tc1v0 crossings-line1v0 crossings-psrr1v0 crossings-bufloop1v0`` (2026-12-26
+17:16 UTC, every leaf drawn, the netlists of commit 544c33e) met every row at the six
+crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Box TC (ppm/C)
+     - Line (mV)
+     - PSRR at 10 kHz (dB)
+     - Phase margin (deg)
+   * - ss_cold_hv
+     - 12.48
+     - 0.640
+     - 42.40
+     - 75.24
+   * - ff_hot_lv
+     - 12.91
+     - 0.435
+     - 44.01
+     - 72.28
+   * - ss_hot
+     - 12.67
+     - 0.623
+     - 41.78
+     - 75.74
+   * - ff_cold
+     - 12.85
+     - 0.429
+     - 44.76
+     - 71.07
+   * - ss_cold_bcs
+     - 17.99
+     - 0.731
+     - 42.79
+     - 69.35
+   * - ff_hot_wcs
+     - 18.51
+     - 0.344
+     - 44.14
+     - 75.71
+
+ss_hot (ss, 1.14 V, 85 C) is the corner with the least loop gain, where the plan puts the
+risk to the margin; its PSRR is the lowest of all (41.78 dB). The limits are those of the
+project rows (80 ppm/C, 3.3 mV, 40 dB, 60 deg).
+
 Corners outside CI
 ------------------
 
@@ -1066,7 +1232,17 @@ four outputs 1 ps after PD rises and at five edges while it stays high, in 13 ca
 power-up with every flop and the clock gate's latch unknown, from each phase, and with every
 flop forced to x just before PD.
 
-``signoff sim -j 1 --out /tmp/seq_run signoff/crabgap.toml seq`` (2026-12-26 03:18 UTC) gave
+EN1V0 is taken by a latch that is open while PD is 1, and EN1V0_ON is EN and the latched value.
+The bench now holds EN1V0 at 1 through the older cases and adds checks that EN1V0 toggled
+while running (in PRE and after READY) changes neither EN1V0_ON nor the model's VREF1V0 until
+the next wake, that a toggle or a pulse during power-down takes effect at the next wake, the
+fine step of VREF1V0, and a wake with no clock. Monitors hold EN1V0_ON to the value EN1V0 had
+when PD fell, at 0 while PD is 1. The reset test reads EN1V0_ON too, with EN1V0 unknown at
+power-up, in 14 cases. With these, ``signoff sim -j 2 signoff/crabgap.toml seq`` (2026-12-26
+14:48 UTC) gave failures 0, checks 58 and reset_x 0. A copy of the RTL with EN1V0_ON taken from
+EN1V0 directly, without the latch, failed 5 of the 58.
+
+Before the latch, ``signoff sim -j 1 --out /tmp/seq_run signoff/crabgap.toml seq`` (2026-12-26 03:18 UTC) gave
 failures 0, checks 43 and reset_x 0, so nothing is missed. The planted fault
 alive_drop_holds_count, run on a patched copy of the tree, failed alive_drop_ready_count,
 alive_glitch_ready_count and ready_after_settled_alive. The bench cannot see the clock gate,
@@ -1096,6 +1272,14 @@ offset)) + buffer offset + line term. bench/model.tcl fits its parameters at eac
      - the buffer's offset, and its share of the line term
    * - crabgap_analog, one wake with ideal controls in the sequencer's timing
      - ALIVE's delay after EN and the time constants of PRE, the settling and power-down
+
+The buffer deck holds the second buffer as well, on the same input and bias line, at fine
+codes 4, 0 and 7. The model takes its gain at code 4 as the string's 5/3, puts what is left
+over into a quadratic offset at its output, and takes the fine step from codes 0 and 7, so
+VREF1V0 = 5/3 x (1 + FINE_STEP x (code - 4)) x VTAP + offset. A second DC sweep of
+crabgap_analog with EN1V0 at 1 checks it, as err1v0_mv (project row
+model_vref1v0_vs_transistors, at most 1 mV). At tt it gave 0.075 mV (``signoff sim``,
+2026-12-26 15:03 UTC, before the cascode gate switch and the fine segments were changed).
 
 The check is a separate DC sweep of the whole crabgap_analog from 0 to 85 C in 5 C steps at
 the corner's supply, which the fit never reads; err_mv is the largest distance over those 18

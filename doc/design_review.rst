@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, by reading and hand calculation, and
 fixed where a fault could be shown. A second reading of the plan and specification added
 the cases SR-1 to SR-3, and a review of the first landing (the whole macro on the schematic)
-added RV-1 to RV-6. A review of the landing that drew the core added RV-7 to RV-12. This
+added RV-1 to RV-6. A review of the landing that drew the core added RV-7 to RV-12, and the
+plan of the second output added DR-10 to DR-14, of which DR-11 and DR-13 belong to the
+curvature-corrected variant. This
 table keeps each finding with its failing case, its severity,
 the fix and the run that covers it today. "Not yet run" means the run belongs to the corner
 work and has not been made.
@@ -82,6 +84,35 @@ work and has not been made.
      - Every control is re-driven by VDDA inverters in crabgap_analog.
      - tc_split and iq with VDDD at 1.14 V and VDDA at 1.32 V at ff_hot, outside CI:
        8.42 ppm/C and 113.3 nA in power-down (design notes, Corners outside CI).
+   * - DR-10
+     - The R3 code leaves VREF up to half a step off and the two buffers' offsets differ, which
+       VREF1V0 carries five thirds larger, so the second output's 0.5 % is used up at one
+       sigma.
+     - misses the second output's level budget
+     - A fine tap of the second output's string, TRIM1V0[2:0], set by the measurement script
+       after the R3 code (bench/trim1v0.tcl). The 30 mismatch samples needed 0.35 % sd of
+       correction, more than the plan's 0.125 % steps could reach (worst 0.418 %), so the
+       step is about 0.23 % (design notes, Fine trim range short of the mismatch).
+     - rows vref1v0_level and vref1v0_level_mismatch, in the clean-clone CI run of 544c33e
+       that was stopped before its wake1v0 bench: 0.1018, 0.1149 and 0.0944 % at tt, ss_cold
+       and ff_hot, worst of 30 samples 0.129 %. The 300-sample run is not yet made
+       (signoff/pending, vref1v0_level_mc_300).
+   * - DR-12
+     - The second output's wide PMOS holds 1.32 V at VSG = 0 in power-down and a short one
+       leaks 100 to 250 nA at ff, 85 C.
+     - risk to supply_current_pd
+     - The output PMOS is 1 um long. supply_current_pd is judged with EN1V0 at 1.
+     - iq with EN1V0 at 1 at ff_hot in the same run: 136.0 nA against 200 nA (108.7 nA before
+       the second output); the leaf alone leaks 22 to 25 nA at ff_hot, 1.32 V (development
+       deck on the schematic).
+   * - DR-14
+     - EN1V0 rising after READY would start VREF1V0 from VSS while READY stays 1.
+     - breaks READY's meaning
+     - The sequencer latches EN1V0 only while PD is 1, so a change takes effect at the next
+       wake.
+     - the sequencer's bench in the same run: 58 checks and no failure, among them EN1V0
+       toggled while running and during power-down, and no unknown output after reset in 14
+       cases; a copy without the latch fails 5 checks. wake1v0 on the same netlist: VREF1V0 within 0.0042, 0.1286 and 0.0001 % of its running value at READY at tt, ss_cold and ff_hot.
    * - SR-1
      - The wake rows take VREF's final value from the end of their own short run, so a slow
        tail at ss_cold passes.

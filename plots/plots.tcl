@@ -2,8 +2,8 @@
 #
 # Usage: tclsh plots/plots.tcl MODEL_RECORDS
 #
-# Runs the decks of plots/crabgap_plots.toml through `signoff sim` (tc and psrr curves at
-# tt, ss_cold and ff_hot, the first wake at tt), then gnuplot. MODEL_RECORDS is the folder
+# Runs the decks of plots/crabgap_plots.toml through `signoff sim` (tc curves of both outputs
+# and psrr curves at tt, ss_cold and ff_hot, the first wake at tt), then gnuplot. MODEL_RECORDS is the folder
 # of make model-records, whose vref_temperature_CORNER.csv give the model's curves.
 
 proc fail {message} { puts stderr "plots: $message"; exit 1 }
@@ -65,15 +65,20 @@ foreach corner $corners {
     write_rows [file join $runs tc.$corner.txt] $rows
 
     set rows {}
+    foreach row [read_columns [run_bench tc1v0_curve $corner] 2] { lappend rows [lrange $row 0 1] }
+    write_rows [file join $runs tc1v0.$corner.txt] $rows
+
+    set rows {}
     foreach row [read_columns [run_bench psrr_curve $corner] 2] { lappend rows [lrange $row 0 1] }
     write_rows [file join $runs psrr.$corner.txt] $rows
 }
 
 # wrdata writes a time column before each vector: time VREF time KICK time PRE time READY
+# time VREF1V0
 set rows {}
-foreach row [read_columns [run_bench wake_curve tt] 8] {
-    lassign $row t vref - kick - pre - ready
-    lappend rows [list [expr {$t * 1e6}] $vref $kick $pre $ready]
+foreach row [read_columns [run_bench wake_curve tt] 10] {
+    lassign $row t vref - kick - pre - ready - vref1v0
+    lappend rows [list [expr {$t * 1e6}] $vref $kick $pre $ready $vref1v0]
 }
 write_rows [file join $runs wake.tt.txt] $rows
 
@@ -118,6 +123,18 @@ foreach corner $corners {
 }
 puts $channel [join $parts ", \\\n"]
 puts $channel "
+set output '[file join $out vref1v0_temperature.png]'
+set autoscale y
+set xlabel 'Temperature (C)'
+set ylabel 'VREF1V0 (mV), mid codes'
+set title 'VREF1V0 against temperature, EN1V0 at 1, extracted leaves'
+plot \\"
+set parts {}
+foreach corner $corners {
+    lappend parts "  '[file join $runs tc1v0.$corner.txt]' using 1:2 with lines lc [dict get $colour $corner] lw 2 title '$corner' noenhanced"
+}
+puts $channel [join $parts ", \\\n"]
+puts $channel "
 set output '[file join $out psrr.png]'
 set autoscale y
 set logscale x
@@ -138,17 +155,18 @@ set format x '%g'
 set output '[file join $out wake.png]'
 set xlabel 'Time (us), PD falls at 1 us'
 set ylabel 'V'
-set title 'Wake-up at tt: whole macro, sequencer on transistors, extracted leaves'
+set title 'Wake-up at tt with EN1V0 at 1: whole macro, sequencer on transistors, extracted leaves'
 set key top left
 set yrange \[-0.05:1.3\]
 plot '[file join $runs wake.tt.txt]' using 1:2 with lines lw 2 title 'VREF', \\
   '' using 1:3 with lines title 'KICK', \\
   '' using 1:4 with lines title 'PRE', \\
-  '' using 1:5 with lines title 'READY'
+  '' using 1:5 with lines title 'READY', \\
+  '' using 1:6 with lines lw 2 title 'VREF1V0'
 "
 close $channel
 if {[catch {exec gnuplot $script 2>@1} log]} { fail "gnuplot: $log" }
-foreach png {vref_temperature.png psrr.png wake.png} {
+foreach png {vref_temperature.png vref1v0_temperature.png psrr.png wake.png} {
     if {![file exists [file join $out $png]]} { fail "gnuplot wrote no $png" }
 }
-puts "plots: wrote doc/plots/vref_temperature.png, psrr.png and wake.png"
+puts "plots: wrote doc/plots/vref_temperature.png, vref1v0_temperature.png, psrr.png and wake.png"

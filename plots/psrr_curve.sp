@@ -1,4 +1,5 @@
 Crabgap psrr curve: supply rejection at VREF from 100 Hz to 10 MHz, 5 pF load
+.param en1v0=0
 .include bench/analog_rig.inc
 
 .control

@@ -1,4 +1,5 @@
 Crabgap tc curve: VREF against temperature at mid code, written for the datasheet plot
+.param en1v0=0
 .include bench/analog_rig.inc
 
 .control

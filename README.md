@@ -10,7 +10,10 @@ and a CTAT current VBE/R2 are summed in one rppd string R3, so
 
 depends on resistor ratios and sits well below the 1.2 V of a classic bandgap. A 5-bit code
 picks one of 32 taps of R3 (steps of about 0.5%, 16 nominal), and a two-stage Miller
-follower buffers the tap.
+follower buffers the tap. A second buffer gives VREF1V0 = 5/3 of the tap, 1.000 V into 5 pF,
+from the next wake on while the pin EN1V0 is 1. Its feedback string has a fine tap of its own,
+TRIM1V0[2:0] (about 0.23% a step, 4 nominal), which the measurement script sets after the R3
+code.
 
 ```
  VDDA ──┬───────────────┬──────────────┬───────────────────────┬──────────────┐
@@ -22,12 +25,13 @@ follower buffers the tap.
   │  npn Q1 (16) : Q2 (128) R1 R2 R3 string  │            |
   └──┬──VA──VB──────VA──VC────────T0..T31────┘            |
      │   │            │            │                      |
-  crabgap_ota      crabgap_ota   crabgap_trim ── VTAP ────┘
-   (OTA1, PTAT)    (OTA2, CTAT)     ^ TRIM[4:0]
+  crabgap_ota      crabgap_ota   crabgap_trim ── VTAP ────┤
+   (OTA1, PTAT)    (OTA2, CTAT)     ^ TRIM[4:0]           └── crabgap_buf1v0 ── VREF1V0 (5 pF)
+                                                                gain 5/3, TRIM1V0[2:0]
      ^                ^
   crabgap_startup: trickle bias, detector, kick on GP, GC preset ──► ALIVE
      ^ KICK                  EN, EN_N, KICK, PRE re-driven on VDDA in crabgap_analog
- VDDD ── crabgap_seq (SystemVerilog, sg13g2 std cells):  CLK, PD, ALIVE ─► EN, KICK, PRE, READY
+ VDDD ── crabgap_seq (SystemVerilog, sg13g2 std cells):  CLK, PD, ALIVE, EN1V0 ─► EN, KICK, PRE, READY, EN1V0_ON
 ```
 
 ## Results
@@ -107,10 +111,43 @@ over 300 mismatch samples from 19.9 to 13.39 ppm/C (RV-7, `make mc`). The crossi
 review cases DR-3, DR-8 and DR-9 and the mismatch runs are tabulated in doc/design_notes.rst,
 Corners outside CI, with what was not run again on the drawn leaves.
 
+### Second output
+
+The table above is that of commit 2b30dc9, before the second output. Commit 544c33e adds it,
+and its clean-clone CI run on six cores (2026-12-26 17:18 to 17:57 UTC) was stopped before its
+wake1v0 bench and fault checks had finished; every other bench of crabgap.toml and all seven
+configurations' DRC, LVS and rows had passed. Its figures for the second output, with EN1V0 at
+1, and for the rows of the specification that the second output moved:
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| VREF1V0 error after the R3 and TRIM1V0 searches, 27 C | at most 0.5 % | 0.1018 | 0.1149 | 0.0944 | trim1v0 |
+| VREF1V0 error after both searches, 30 mismatch samples (worst) | at most 0.5 % | 0.1290 | | | trim1v0 |
+| VREF1V0 box TC, 0 to 85 C, mid codes (worst supply) | at most 80 ppm/C | 5.43 | 13.03 | 12.91 | tc1v0 |
+| VREF1V0 line, 1.14 to 1.32 V, 27 C | at most 3.3 mV | 0.536 | 0.674 | 0.438 | line1v0 |
+| VREF1V0 PSRR at 10 kHz, 5 pF | at least 40 dB | 43.51 | 41.97 | 45.29 | psrr1v0 |
+| Second buffer phase margin, 5 pF, double injection | at least 60 deg | 73.1 | 73.2 | 73.0 | bufloop1v0 |
+| Second buffer phase margin, its own configuration (buf1v0_phase_margin) | at least 60 deg | 73.1 | 73.2 | 73.0 | bufloop1v0 |
+| Model's VREF1V0 against transistors, 0 to 85 C | at most 1 mV | 0.0988 | 0.1273 | 0.0948 | model |
+| VREF1V0 at READY against its running DC value | at most 0.5 % | 0.0042 | 0.1286 | 0.0001 | wake1v0 |
+| Supply current with both outputs (row at tt only) | at most 55 uA | 48.21 | | | wake1v0 |
+| Box TC of VREF, 0 to 85 C (worst supply) | at most 80 ppm/C | 3.26 | 16.33 | 11.69 | tc |
+| PSRR of VREF at 10 kHz | at least 40 dB | 43.66 | 42.07 | 45.56 | psrr |
+| VDDA current in power-down, EN1V0 at 1 (row at ff_hot only) | at most 200 nA | | | 136.0 | iq |
+| Supply current, EN1V0 at 0 (row at tt only) | at most 40 uA | 34.99 | | | iq |
+
+The wake1v0 figures come from ``signoff sim`` runs of wake1v0 on this commit's netlist (2026-12-26 18:44 to 19:06 UTC); the two-core clean-clone CI run of the same commit gave the same at tt and ss_cold, and was still running at ff_hot.  The second buffer loads VTAP with its input pair's gates and takes IB_BUF through a switch,
+but the off NMOS of the switch on its cascode gates leaks from VTAP at ff_hot, which took VREF's box
+TC there from 8.65 to 11.69 ppm/C (design notes, The off buffer carried supply ripple into
+VTAP). EN1V0 cannot reach the analog part while PD is 1, so the power-down current is the same
+with EN1V0 at 0. The other rows of the specification moved by less than their last digit or
+two (wake_settle at ss_cold 3.43 us, ready_valid 0.125 %, noise 154.20 uV).
+
 ## Layout
 
 Every analog leaf is drawn by a short Magic script in layout/ (crabgap_core.tcl, crabgap_ota.tcl,
-crabgap_buf.tcl, crabgap_startup.tcl and crabgap_trim.tcl), run headless by `make layout`. Each
+crabgap_buf.tcl, crabgap_buf1v0.tcl, crabgap_startup.tcl and crabgap_trim.tcl), run headless by
+`make layout`. Each
 places the devices of its netlist from the kit's generators, the npn13G2 from the kit's own GDS,
 and wires them with straight straps on the shared procedures of layout/draw.tcl. The matching is
 written as pattern tables, and each script stops the build when a table's unit count or
@@ -123,6 +160,7 @@ centroid is wrong:
 | crabgap_core, PMOS mirrors | one row `dABCXOXdCOCXBAd`: legs A and B, the PTAT copies (O), leg C and the CTAT copies (X) share one centroid, with dummies (d); the bias copies follow |
 | crabgap_ota | input pair `dABBAABBAd` with a dummy finger at each end, load `d34d` side by side; one cell for both loops |
 | crabgap_buf | input pair `dABBAABBAd`, mirror `d34d`, output stage and its replica `66666rrrrr66666` in one row, Cc one cmim, the divider's two rhigh halves side by side |
+| crabgap_buf1v0 | input pair `dABBAABBAd`, its cascodes `CDDCCDDCCDDCCDDC`, mirror `d3344d`; the feedback string `dLLULULULULULULLd` in one row, so that the 6 units above the tap (U) and the 9 below (L) share one centroid, with the 10 fine segments beside it |
 | crabgap_startup | one PMOS and one NMOS row; the detector at the end where IB_DET enters |
 | crabgap_trim | the decoder, then the four group switches beside VTAP, then the 32 tap gates in a row along the tap lines |
 
@@ -131,6 +169,7 @@ centroid is wrong:
 | crabgap_core | 74374 | signoff/crabgap_core.toml, core_tc_box |
 | crabgap_ota | 1779 | signoff/crabgap_ota.toml, ota_ctat_loop_phase_margin |
 | crabgap_buf | 10781 | signoff/crabgap_buf.toml, buf_phase_margin |
+| crabgap_buf1v0 | 30983 | signoff/crabgap_buf1v0.toml, buf1v0_phase_margin (a project row) |
 | crabgap_startup | 3931 | signoff/crabgap_startup.toml, startup_core_startup |
 | crabgap_trim | 5159 | signoff/crabgap_trim.toml, trim_trimmed_error |
 
@@ -148,6 +187,8 @@ The buffer has three bodies against the core's 289 and is simulated as signoff e
 
 ![crabgap_buf layout](doc/crabgap_buf_layout.png)
 
+![crabgap_buf1v0 layout](doc/crabgap_buf1v0_layout.png)
+
 ![crabgap_startup layout](doc/crabgap_startup_layout.png)
 
 ![crabgap_ota layout](doc/crabgap_ota_layout.png)
@@ -164,9 +205,9 @@ The buffer has three bodies against the core's 289 and is simulated as signoff e
 | `make layout` | Draws every leaf in Magic and writes build/layout/LEAF.gds (part of `make build`); `make layout-png` redraws the pictures doc/LEAF_layout.png |
 | `make pex` | Writes the netlist of the drawn core that the configurations simulate (build/layout/crabgap_core.pex.spice, part of `make build`): Magic's extraction through `signoff extract`, with each resistor body's capacitance moved to its terminals (the bodies from our own flat extraction, layout/flat_ext.tcl) and selft=0 on the npn13G2 (layout/pex.tcl) |
 | `make rules` | Measures LU.b and the wide-metal spacing rules on every drawn leaf's GDS with the project's own KLayout deck (layout/own_rules.tcl); `make test` runs it too |
-| `make crossings`, `make wake-crossings` | Runs the short benches (and the wake at two) at the crossings of process, supply and temperature that CI does not run (corners/crabgap_crossings.toml) |
+| `make crossings`, `make wake-crossings` | Runs the short benches of both outputs (and the wake at two) at the crossings of process, supply and temperature that CI does not run (corners/crabgap_crossings.toml) |
 | `make dr3`, `make dr8`, `make dr9` | Runs the review cases outside CI: stuck KICK and PRE flops, codes 0 and 31 at ss_cold and ff_hot, controls from a lower VDDD |
-| `make mc` | Runs tc, trim and psrr on 300 mismatch samples at tt and prints worst, mean and sigma |
+| `make mc` | Runs tc, trim, psrr and trim1v0 (the second output's level after both code searches) on 300 mismatch samples at tt and prints worst, mean and sigma |
 | `make plots` | Redraws the datasheet's plots in doc/plots from the extracted core and the model (installs gnuplot-nox if it is missing) |
 | `signoff sim signoff/crabgap.toml seq` | Runs the sequencer's self-checking bench around the real-number model and its reset test in Icarus (bench/seq.tcl), as `signoff run` does |
 | `make flow` | Takes the sequencer through the kit's stock OpenROAD flow in build/flow and prints its routing violations, derate and worst setup and hold slack at the slow and fast corners (flow/crabgap_seq.tcl, also the bench flow) |
@@ -190,7 +231,10 @@ SG13G2 kit under `$PDK_ROOT`.
 | CLK | input | sequencer clock, 10 MHz |
 | TRIM[4:0] | input | R3 tap code, static, 16 nominal |
 | VREF | output | 600 mV into at most 5 pF, pulled to VSS in power-down |
-| READY | output | 1 once VREF is within 0.5% of its final value |
+| READY | output | 1 once VREF is within 0.5% of its final value, and VREF1V0 too while EN1V0 is 1 |
+| EN1V0 | input | 1 turns on the second output from the next wake; 0 holds its buffer off and VREF1V0 at VSS. The sequencer takes it only while PD is 1 |
+| TRIM1V0[2:0] | input | fine tap of the second output's feedback string, static, 4 nominal, about 0.23% a step, higher codes give a higher VREF1V0 |
+| VREF1V0 | output | 1.000 V into at most 5 pF while EN1V0 is 1, pulled to VSS otherwise and in power-down |
 
 ## Layout of the tree
 
@@ -201,9 +245,9 @@ SG13G2 kit under `$PDK_ROOT`.
 | model/ | the real-number model crabgap_model.sv, its testbench, the parameter fit (fit.tcl) and the datasheet records (records.tcl) |
 | flow/ | the sequencer's ORFS script, its config.mk and SDC |
 | plots/ | the decks and configuration that draw the datasheet's curves, and their generator plots.tcl |
-| bench/ | ngspice decks, one per bench, the trim code search (trim.tcl), the model bench (model.tcl) and the sequencer's testbenches with their runner (seq.tcl) |
+| bench/ | ngspice decks, one per bench, the code searches (trim.tcl, and trim1v0.tcl for both trims), the model bench (model.tcl) and the sequencer's testbenches with their runner (seq.tcl) |
 | layout/ | the leaves' Magic scripts and their shared drawing procedures (draw.tcl), the EXTBlock, flat extraction, netlist and picture steps, and the own rule deck |
 | corners/ | the crossings configuration, its runner and the mismatch summary |
-| signoff/ | crabgap.toml and one configuration of each drawn leaf (crabgap_core, crabgap_ota, crabgap_buf, crabgap_startup, crabgap_trim), the locked limits they include, and pending |
+| signoff/ | crabgap.toml and one configuration of each drawn leaf (crabgap_core, crabgap_ota, crabgap_buf, crabgap_startup, crabgap_trim with the locked limits they include, and crabgap_buf1v0 with its own row), and pending |
 | doc/ | datasheet.rst with its plots, design_review.rst and design_notes.rst |
 | tests/ | script tests, their cases and the planted faults |
