@@ -2,9 +2,10 @@
 // PD resets every flop asynchronously and EN is PD inverted, so the analog blocks
 // power down and wake without a clock. Once the released PD has passed two
 // synchroniser flops, a counter gives KICK and then PRE, waits for the synchronised
-// ALIVE and runs on to READY, after which sg13g2_lgcp_1 stops the clock of every flop
-// until PD is asserted again. EN1V0 is latched only while PD is high, so the second
-// output is switched at a wake and never under a READY already given.
+// ALIVE and runs on to READY. sg13g2_lgcp_1 stops the clock of every flop while PD is
+// high and once READY is set, since the chip's clock keeps running between frames. EN1V0
+// is latched only while PD is high, so the second output is switched at a wake and never
+// under a READY already given.
 
 module crabgap_seq #(
   parameter int KICK_CYCLES = 4,
@@ -41,11 +42,13 @@ module crabgap_seq #(
 
   assign EN1V0_ON = EN & en1v0_held;
 
-  // Stop every flop once READY is set. PD clears READY, which opens the gate again.
+  // No clock in power-down or after READY. PD resets every flop asynchronously, so none
+  // needs a clock edge there; the gate's latch opens in the low phase after PD falls, so
+  // the first rising edge that a free clock would give still reaches the synchronisers.
   sg13g2_lgcp_1 clock_gate (
     .GCLK(gated_clock),
     .CLK (CLK),
-    .GATE(~READY)
+    .GATE(~(READY | PD))
   );
 
   // Next state
