@@ -50,14 +50,14 @@ module seq_reset_tb;
 
   // PD rises now. Outputs are read one time step later and at each of the next clock
   // edges while PD is held, or after as long with the clock stopped.
-  task automatic assert_pd(input string name, input string state);
+  task automatic assert_pd(input string name, input string state, input int held_edges = HELD_EDGES);
     int now_x;
     int held_x;
     PD = 1'b1;
     #0.001;
     now_x = unknown_outputs();
     held_x = 0;
-    repeat (HELD_EDGES) begin
+    repeat (held_edges) begin
       if (clock_run)
         @(posedge CLK);
       else
@@ -166,6 +166,15 @@ module seq_reset_tb;
     force CLK = 1'b1;
     assert_pd("clock_stopped_high", outputs());
     release CLK;
+
+    // PD in the low phase of the clock, and PD held for 50 edges of a running clock
+    wake_to(25);
+    @(negedge CLK);
+    #20;
+    assert_pd("clock_low_phase", outputs());
+
+    wake_to(45);
+    assert_pd("held_clock_running", outputs(), 50);
 
     // EN1V0 unknown while running, so the latch takes x as PD rises
     wake_to(45);

@@ -57,11 +57,13 @@ module seq_tb;
     .READY  (READY)
   );
 
-  wire EN       = dut.EN;
-  wire KICK     = dut.KICK;
-  wire PRE      = dut.PRE;
-  wire ALIVE    = dut.ALIVE;
-  wire EN1V0_ON = dut.EN1V0_ON;
+  wire       EN          = dut.EN;
+  wire       KICK        = dut.KICK;
+  wire       PRE         = dut.PRE;
+  wire       ALIVE       = dut.ALIVE;
+  wire       EN1V0_ON    = dut.EN1V0_ON;
+  wire       gated_clock = dut.sequencer.gated_clock;
+  wire [1:0] run_sync    = dut.sequencer.run_sync;
 
   // Clock. The model steps on whole nanoseconds, so the edges sit half a nanosecond off
   // them to keep ALIVE from changing in the same time step as a clock edge.
@@ -185,18 +187,89 @@ module seq_tb;
       early_readys++;
   end
 
+  // Gated clock in power-down. An edge in the same time step as the rise of PD still
+  // belongs to the running sequencer, so only edges after it count.
+  realtime pd_rise_time   = 0;
+  int      pd_clock_rises = 0;
+  int      pd_gated_rises = 0;
+  int      pd_gated_high  = 0;
+
+  always @(posedge PD) pd_rise_time = $realtime;
+
+  always @(posedge gated_clock) begin
+    realtime risen;
+    risen = $realtime;
+    #0.001;
+    if (monitor_on && PD === 1'b1 && pd_rise_time < risen)
+      pd_gated_rises++;
+  end
+
+  always @(posedge CLK) begin
+    realtime risen;
+    risen = $realtime;
+    #0.001;
+    if (monitor_on && PD === 1'b1 && pd_rise_time < risen) begin
+      pd_clock_rises++;
+      if (gated_clock !== 1'b0)
+        pd_gated_high++;
+    end
+  end
+
+  // First clock edge after PD falls with the clock running. It must be the gated
+  // clock's only rise since the fall, and load the first synchroniser flop alone.
+  bit         first_edge_due    = 1'b0;
+  bit         first_edge_seen   = 1'b0;
+  logic       fall_clock_level;
+  logic [1:0] first_edge_sync;
+  int         first_edge_rises;
+  int         gated_rises       = 0;
+  int         first_edges_high  = 0;
+  int         first_edges_low   = 0;
+  int         first_edge_misses = 0;
+
+  always @(negedge PD) begin
+    first_edge_due   = clock_run;
+    first_edge_seen  = 1'b0;
+    fall_clock_level = CLK;
+    gated_rises      = 0;
+  end
+
+  always @(posedge PD) first_edge_due = 1'b0;
+
+  always @(posedge gated_clock) gated_rises++;
+
+  always @(posedge CLK) begin
+    #0.001;
+    if (first_edge_due && PD === 1'b0) begin
+      first_edge_due   = 1'b0;
+      first_edge_seen  = 1'b1;
+      first_edge_sync  = run_sync;
+      first_edge_rises = gated_rises;
+      if (fall_clock_level === 1'b1)
+        first_edges_high++;
+      else
+        first_edges_low++;
+      if (run_sync !== 2'b01 || gated_rises != 1)
+        first_edge_misses++;
+    end
+  end
+
   // Stimulus steps
   task automatic after_edges(input int count, input real offset_ns);
     repeat (count) @(posedge CLK);
     #(offset_ns);
   endtask
 
-  task automatic wake;
-    after_edges(1, EDGE_OFFSET_NS);
+  task automatic wake_after(input real offset_ns);
+    after_edges(1, offset_ns);
     clear_record();
     wake_edge = edges;
     wake_time = $realtime;
     PD = 1'b0;
+  endtask
+
+  task automatic wake;
+    wake_after(EDGE_OFFSET_NS);
   endtask
 
   task automatic power_down(input int hold_edges);
@@ -263,6 +336,16 @@ module seq_tb;
                     pre_rise, kick_fall, pre_pulses));
     check({prefix, "_pre_length"}, pre_fall - pre_rise == PRE_CYCLES,
           $sformatf("PRE high %0d cycles, expected %0d", pre_fall - pre_rise, PRE_CYCLES));
+  endtask
+
+  task automatic check_first_edge(input string prefix, input logic clock_level);
+    check({prefix, "_first_edge"},
+          first_edge_seen && fall_clock_level === clock_level && first_edge_sync === 2'b01
+          && first_edge_rises == 1,
+          pick(first_edge_seen,
+               $sformatf("PD fell with CLK %b, run_sync %b after the first edge, %0d gated clock rise(s)",
+                         fall_clock_level, first_edge_sync, first_edge_rises),
+               "no clock edge after PD fell"));
   endtask
 
   // Cases
@@ -546,6 +629,26 @@ module seq_tb;
     clock_run = 1'b1;
     after_edges(5, 20.0);
 
+    // PD falling late in each phase of the clock: the gate's latch must pass the first
+    // rising edge to the synchronisers, so the wake keeps its edges.
+    power_down(10);
+    wake_after(CLOCK_PERIOD_NS - 5.0);
+    after_edges(60, 20.0);
+    check_first_edge("low_phase", 1'b0);
+    check_kick_pre("low_phase");
+    check("low_phase_ready_count", ready_rise == SYNC_FLOPS + READY_COUNT,
+          $sformatf("READY rose at edge %0d, expected %0d", ready_rise, SYNC_FLOPS + READY_COUNT));
+
+    power_down(10);
+    wake_after(CLOCK_PERIOD_NS / 2.0 - 5.0);
+    after_edges(60, 20.0);
+    check_first_edge("high_phase", 1'b1);
+    check_kick_pre("high_phase");
+    check("high_phase_ready_count", ready_rise == SYNC_FLOPS + READY_COUNT,
+          $sformatf("READY rose at edge %0d, expected %0d", ready_rise, SYNC_FLOPS + READY_COUNT));
+
+    power_down(10);
+
     // Monitors
     monitor_on = 1'b0;
     check("en_is_not_pd", en_errors == 0 && en_samples > 100,
@@ -561,6 +664,13 @@ module seq_tb;
     check("ready_after_settled_alive", early_readys == 0 && ready_rises >= 7,
           $sformatf("%0d of %0d READY rises without a full settling count of ALIVE",
                     early_readys, ready_rises));
+    check("pd_clock_gated", pd_gated_rises == 0 && pd_gated_high == 0 && pd_clock_rises > 100,
+          $sformatf("%0d gated clock rises and %0d edges with it high, over %0d CLK edges in PD",
+                    pd_gated_rises, pd_gated_high, pd_clock_rises));
+    check("first_edge_reaches_sync",
+          first_edge_misses == 0 && first_edges_high > 0 && first_edges_low > 0,
+          $sformatf("%0d misses over %0d PD falls with CLK high and %0d with CLK low",
+                    first_edge_misses, first_edges_high, first_edges_low));
 
     if (failures > 0)
       $display("misses:%s", misses);

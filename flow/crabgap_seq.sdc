@@ -19,7 +19,8 @@ set_output_delay -min 0.0 -clock clk [get_ports {KICK PRE READY}]
 # setup or hold check against clk means nothing for either. Their zero delays on clk only
 # tie them to the clock (EN and EN1V0_ON too, which PD drives through a gate), and the two
 # exceptions below replace both checks by a bound of a tenth of a period. It covers PD to
-# EN and to every reset pin, and ALIVE to the first flop of its synchroniser.
+# EN, to every reset pin and to the clock gate's enable, and ALIVE to the first flop of its
+# synchroniser.
 set_input_delay 0.0 -clock clk [get_ports {PD ALIVE}]
 set_output_delay 0.0 -clock clk [get_ports {EN EN1V0_ON}]
 set_max_delay [expr {0.1 * $clk_period}] -ignore_clock_latency -from [get_ports {PD ALIVE}]

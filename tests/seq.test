@@ -21,7 +21,7 @@ proc reset_log {name} {
 # self-checking bench
 test bench-1 {clean run} -body {
     bench_log seq_tb_good.log
-} -result {0 58}
+} -result {0 72}
 test bench-2 {planted fault, misses counted} -body {
     bench_log seq_tb_fault.log
 } -result {5 58}
