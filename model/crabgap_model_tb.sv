@@ -10,7 +10,7 @@ module crabgap_model_tb;
   real        vdda = 1.2;
   real        vddd = 1.2;
   real        temp_c = 27.0;
-  logic       pd = 1'b1;
+  logic       pd;
   logic       clk = 1'b0;
   logic [4:0] trim = 5'd16;
   logic       en1v0 = 1'b0;
@@ -33,7 +33,12 @@ module crabgap_model_tb;
     .READY  (ready)
   );
 
-  // 10 MHz, first rising edge at 24 ns as in bench/wake.sp
+  // PD rises at time zero, as it does while the supplies ramp. The sequencer's flops reset on
+  // that edge, and with the clock gated in power-down nothing else resets them. #0 lets every
+  // flop wait on the edge first.
+  initial #0 pd = 1'b1;
+
+  // 10 MHz, first rising edge at 24 ns as in the wake bench
   initial begin
     #24;
     forever begin
