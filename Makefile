@@ -141,7 +141,7 @@ crossings-table:
 # Open runs of doc/design_review.rst
 DR3_CORNERS = ss_cold ff_hot
 DR8_CODES = 0 31
-DR9_BENCHES = tc_split iq
+DR9_BENCHES = tc_split wake
 
 dr3: $(DR3_CORNERS:%=dr3-%)
 $(DR3_CORNERS:%=dr3-%): dr3-%: seq
@@ -157,9 +157,9 @@ dr9: $(DR9_BENCHES:%=dr9-%)
 $(DR9_BENCHES:%=dr9-%): dr9-%: seq
 	$(TCLSH) corners/crossings.tcl run $* ff_hot_vddd_low
 
-# Mismatch at tt, 300 fixed-seed samples a bench, outside CI. signoff sim takes every core
-# unless told, so each bench gets MC_JOBS.
-MC_BENCHES = tc trim psrr trim1v0
+# Mismatch at tt, 300 fixed-seed samples a bench, outside CI. trim gives the errors of both
+# outputs. signoff sim takes every core unless told, so each bench gets MC_JOBS.
+MC_BENCHES = tc trim psrr
 MC_JOBS ?= 1
 
 .PHONY: crossings crossings-table wake-crossings dr3 dr8 dr9 mc \

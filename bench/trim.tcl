@@ -1,29 +1,39 @@
-# R3 code search on crabgap_analog, run by signoff once per corner and sample
+# R3 code search, then TRIM1V0 search, run by signoff once per corner and sample
 
 namespace eval trim {
     variable root [pwd]
     # leaves that the configuration does not list, as paths from the project's root
     variable leaves {}
+
+    # R3 code, VREF
     variable target 0.6
     variable codes 32
     variable first_codes {8 24}
     variable max_runs 5
-    # TRIM1V0 stays at its nominal code, with the second output off
+    variable min_slope 1e-3
+    variable max_slope 6e-3
+
+    # TRIM1V0 code, VREF1V0
+    variable fine_target 1.0
+    variable fine_codes 8
     variable fine_nominal 4
+    variable fine_max_runs 5
+    variable fine_step 2.3e-3
+    variable fine_min_step 1.0e-3
+    variable fine_max_step 4.0e-3
 
     # run timing, us
     variable first_us 8
     variable step_us 8
     variable edge_us 0.01
 
-    # running core
+    # running core and outputs, as a fraction of each target
     variable min_supply_ua 5
     variable max_offset 0.2
     variable settle_v 1e-4
 
-    # VREF per code, V
-    variable min_slope 1e-3
-    variable max_slope 6e-3
+    # measures of each plateau
+    variable kinds {vref early supply vref1v0 early1v0}
 }
 
 proc trim::number {text} {
@@ -62,7 +72,7 @@ proc trim::read_file {path} {
     return $text
 }
 
-# Plateau ends, us. The first plateau also covers power-up and start-up.
+# Plateau ends, us. The first plateau also covers the settling from the nodesets.
 proc trim::plateau_ends {count} {
     variable first_us
     variable step_us
@@ -92,15 +102,22 @@ proc trim::bit_sources {name width codes ends} {
     return $lines
 }
 
-proc trim::deck {codes header netlist analog {leaves {}}} {
+# R3 codes one per plateau, TRIM1V0 at its nominal code
+proc trim::code_deck {codes header netlist analog {leaves {}}} {
     variable fine_nominal
     set fines [lrepeat [llength $codes] $fine_nominal]
-    return [plateau_deck "R3 code search, codes $codes" $codes $codes $fines 0 $header $netlist $analog $leaves]
+    return [plateau_deck "R3 code search, codes $codes" $codes $codes $fines $header $netlist $analog $leaves]
 }
 
-# One plateau per label, with R3 code and TRIM1V0 code from the lists of the same length.
-# With enable at 1 the second output runs and VREF1V0 is measured as well.
-proc trim::plateau_deck {title labels codes fines enable header netlist analog {leaves {}}} {
+# One R3 code, TRIM1V0 codes one per plateau
+proc trim::fine_deck {code fines header netlist analog {leaves {}}} {
+    return [plateau_deck "TRIM1V0 search at code $code, fine codes $fines" \
+        $fines [lrepeat [llength $fines] $code] $fines $header $netlist $analog $leaves]
+}
+
+# One plateau per label, with the R3 and TRIM1V0 codes from lists of the same length.
+# Both outputs run and are measured.
+proc trim::plateau_deck {title labels codes fines header netlist analog {leaves {}}} {
     if {![llength $codes]} {
         error "no codes to simulate"
     }
@@ -130,12 +147,10 @@ proc trim::plateau_deck {title labels codes fines enable header netlist analog {
     lappend lines "VEN en_drive 0 {vddd}" "REN en_drive EN_IN 1k"
     lappend lines "VKICK kick_drive 0 0" "RKICK kick_drive KICK_IN 1k"
     lappend lines "VPRE pre_drive 0 0" "RPRE pre_drive PRE_IN 1k"
-    lappend lines "VEN1V0 en1v0_drive 0 [expr {$enable ? "{vddd}" : 0}]" "REN1V0 en1v0_drive EN1V0_IN 1k"
+    lappend lines "VEN1V0 en1v0_drive 0 {vddd}" "REN1V0 en1v0_drive EN1V0_IN 1k"
     lappend lines ".nodeset v(xanalog.GP)={vdd-0.49} v(xanalog.GC)={vdd-0.49} v(xanalog.GCZ)={vdd-0.49} v(xanalog.GCAS)={vdd-0.63}" \
-        ".nodeset v(xanalog.VA)=0.65 v(xanalog.VB)=0.65 v(xanalog.VC)=0.65 v(xanalog.T31)=0.64 v(VREF)=0.6 v(xanalog.VTAP)=0.6"
-    if {$enable} {
-        lappend lines ".nodeset v(VREF1V0)=1.0 v(xanalog.TAP1V0)=0.6"
-    }
+        ".nodeset v(xanalog.VA)=0.65 v(xanalog.VB)=0.65 v(xanalog.VC)=0.65 v(xanalog.T31)=0.64 v(VREF)=0.6 v(xanalog.VTAP)=0.6" \
+        ".nodeset v(VREF1V0)=1.0 v(xanalog.TAP1V0)=0.6"
 
     # code bits, one plateau per code
     lappend lines {*}[bit_sources TRIM 5 $codes $ends] {*}[bit_sources F 3 $fines $ends]
@@ -152,10 +167,8 @@ proc trim::plateau_deck {title labels codes fines enable header netlist analog {
         lappend lines ".meas tran vref_$label avg v(VREF) $last"
         lappend lines ".meas tran early_$label avg v(VREF) $early"
         lappend lines ".meas tran supply_$label avg i(VSUPPLY) $last"
-        if {$enable} {
-            lappend lines ".meas tran vref1v0_$label avg v(VREF1V0) $last"
-            lappend lines ".meas tran early1v0_$label avg v(VREF1V0) $early"
-        }
+        lappend lines ".meas tran vref1v0_$label avg v(VREF1V0) $last"
+        lappend lines ".meas tran early1v0_$label avg v(VREF1V0) $early"
     }
     lappend lines ".end"
     return "[join $lines \n]\n"
@@ -163,7 +176,8 @@ proc trim::plateau_deck {title labels codes fines enable header netlist analog {
 
 # One log line per measure, "name = value from= t1 to= t2" as ngspice prints it.
 # Every measure asked for must be there once, as a plain number over a real window.
-proc trim::parse_log {text codes {kinds {vref early supply}}} {
+proc trim::parse_log {text codes} {
+    variable kinds
     set found [dict create]
     set wanted "^\\s*([join $kinds |])_\[0-9\]+\\s*="
     foreach line [split $text \n] {
@@ -205,26 +219,56 @@ proc trim::supply_ua {entry} {
     return [expr {-1e6 * [dict get $entry supply]}]
 }
 
-proc trim::check_running {table} {
+# label names the table's keys in the messages
+proc trim::check_running {table {label code}} {
     variable target
+    variable fine_target
     variable min_supply_ua
     variable max_offset
     variable settle_v
     if {![dict size $table]} {
         error "no codes measured"
     }
-    dict for {code entry} $table {
+    dict for {key entry} $table {
         set supply [supply_ua $entry]
         set vref [dict get $entry vref]
+        set vout [dict get $entry vref1v0]
         if {$supply < $min_supply_ua} {
-            error "core not running at code $code: VDDA current [format %.3g $supply] uA"
+            error "core not running at $label $key: VDDA current [format %.3g $supply] uA"
         }
         if {abs($vref - $target) > $max_offset * $target} {
-            error "core not running at code $code: VREF [format %.1f [expr {1e3 * $vref}]] mV"
+            error "core not running at $label $key: VREF [format %.1f [expr {1e3 * $vref}]] mV"
         }
         if {abs($vref - [dict get $entry early]) > $settle_v} {
-            error "VREF not settled at code $code"
+            error "VREF not settled at $label $key"
         }
+        if {abs($vout - $fine_target) > $max_offset * $fine_target} {
+            error "VREF1V0 not running at $label $key: [format %.1f [expr {1e3 * $vout}]] mV"
+        }
+        if {abs($vout - [dict get $entry early1v0]) > $settle_v} {
+            error "VREF1V0 not settled at $label $key"
+        }
+    }
+}
+
+# Every pair of neighbouring fine codes measured must differ by a plausible step.
+proc trim::check_steps {table} {
+    variable fine_min_step
+    variable fine_max_step
+    set pairs 0
+    foreach fine [lsort -integer [dict keys $table]] {
+        if {![dict exists $table [expr {$fine + 1}]]} {
+            continue
+        }
+        incr pairs
+        set step [expr {[dict get $table [expr {$fine + 1}] vref1v0] - [dict get $table $fine vref1v0]}]
+        if {$step < $fine_min_step || $step > $fine_max_step} {
+            error "VREF1V0 moves [format %.3g [expr {1e3 * $step}]] mV from fine code $fine to\
+                [expr {$fine + 1}], outside [expr {1e3 * $fine_min_step}] to [expr {1e3 * $fine_max_step}]"
+        }
+    }
+    if {!$pairs} {
+        error "no neighbouring fine codes measured"
     }
 }
 
@@ -239,6 +283,16 @@ proc trim::r3_axis {} {
     variable max_runs
     return [dict create key vref target $target codes $codes \
         min_slope $min_slope max_slope $max_slope max_runs $max_runs]
+}
+
+proc trim::fine_axis {} {
+    variable fine_target
+    variable fine_codes
+    variable fine_min_step
+    variable fine_max_step
+    variable fine_max_runs
+    return [dict create key vref1v0 target $fine_target codes $fine_codes \
+        min_slope $fine_min_step max_slope $fine_max_step max_runs $fine_max_runs check trim::check_steps]
 }
 
 # Least-squares line through the measured codes, solved for the target.
@@ -320,6 +374,25 @@ proc trim::search {measure} {
     return [walk $measure $table [predict $table]]
 }
 
+# Fine code expected to bring VREF1V0 nearest the target, from its value at the nominal code
+proc trim::fine_guess {vout} {
+    variable fine_target
+    variable fine_codes
+    variable fine_nominal
+    variable fine_step
+    set fine [expr {$fine_nominal + round(($fine_target - $vout) / $fine_step)}]
+    return [expr {min(max($fine, 0), $fine_codes - 1)}]
+}
+
+# The R3 search's entry of the chosen code is the fine table's nominal code, and its
+# run counts as the first. From there a guess with the nominal step, then the walk as for
+# R3. measure takes fine codes and a run index.
+proc trim::fine_search {measure entry} {
+    variable fine_nominal
+    set table [dict create $fine_nominal $entry]
+    return [walk $measure $table [fine_guess [dict get $entry vref1v0]] [fine_axis]]
+}
+
 # The table's runs count as the first, so the next is run 1.
 proc trim::walk {measure table guess {axis {}}} {
     if {$axis eq {}} {
@@ -355,7 +428,7 @@ proc trim::error_pct {value {target {}}} {
 # Writes the deck as NAME.sp in the run folder, runs ngspice on it and reads NAME.log.
 # Every run is a separate ngspice call on the same netlist and seed, so it draws the
 # same mismatch sample.
-proc trim::run {name text codes kinds} {
+proc trim::run {name text codes} {
     global env
     set deck [file join $env(SIGNOFF_DIR) $name.sp]
     set log [file join $env(SIGNOFF_DIR) $name.log]
@@ -366,7 +439,7 @@ proc trim::run {name text codes kinds} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "ngspice failed on codes $codes, see $log: $message"
     }
-    return [parse_log [read_file $log] $codes $kinds]
+    return [parse_log [read_file $log] $codes]
 }
 
 # Leaves outside the configuration, as absolute paths, then the level above
@@ -381,13 +454,25 @@ proc trim::includes {} {
     return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root circuit crabgap_analog.spice] $paths]
 }
 
-proc trim::simulate {codes index} {
-    set table [run trim_$index [deck $codes {*}[includes]] $codes {vref early supply}]
-    dict for {code entry} $table {
-        puts [format "code %2d: VREF %.3f mV, VDDA %.2f uA" $code \
-            [expr {1e3 * [dict get $entry vref]}] [supply_ua $entry]]
+proc trim::report {label table} {
+    dict for {key entry} $table {
+        puts [format "%s %2d: VREF %.3f mV, VREF1V0 %.3f mV, VDDA %.2f uA" $label $key \
+            [expr {1e3 * [dict get $entry vref]}] [expr {1e3 * [dict get $entry vref1v0]}] \
+            [supply_ua $entry]]
     }
+}
+
+proc trim::simulate_codes {codes index} {
+    set table [run trim_code_$index [code_deck $codes {*}[includes]] $codes]
+    report code $table
     check_running $table
+    return $table
+}
+
+proc trim::simulate_fine {code fines index} {
+    set table [run trim_fine_$index [fine_deck $code $fines {*}[includes]] $fines]
+    report "code $code, fine" $table
+    check_running $table "code $code, fine code"
     return $table
 }
 
@@ -406,15 +491,31 @@ proc trim::setup {args} {
     cd $env(SIGNOFF_DIR)
 }
 
+# Both searches, returning the figures as names and values. Nothing is printed as a figure
+# before both have ended, so a failed run leaves none.
+proc trim::search_both {measure_codes measure_fine} {
+    variable fine_target
+    set table [search $measure_codes]
+    set code [nearest $table]
+    set entry [dict get $table $code]
+    set fine_table [fine_search [list {*}$measure_fine $code] $entry]
+    set fine [nearest $fine_table [fine_axis]]
+    set vout [dict get $fine_table $fine vref1v0]
+    return [list \
+        error_pct [format %.4f [error_pct [dict get $entry vref]]] \
+        code $code \
+        vref_mv [format %.3f [expr {1e3 * [dict get $entry vref]}]] \
+        core_ua [format %.3f [supply_ua $entry]] \
+        error1v0_pct [format %.4f [error_pct $vout $fine_target]] \
+        fine_code $fine \
+        vref1v0_mv [format %.3f [expr {1e3 * $vout}]]]
+}
+
 proc trim::main {args} {
     setup {*}$args
-    set table [search trim::simulate]
-    set best [nearest $table]
-    set vref [dict get $table $best vref]
-    puts "error_pct = [format %.4f [error_pct $vref]]"
-    puts "code = $best"
-    puts "vref_mv = [format %.3f [expr {1e3 * $vref}]]"
-    puts "core_ua = [format %.3f [supply_ua [dict get $table $best]]]"
+    foreach {name value} [search_both trim::simulate_codes trim::simulate_fine] {
+        puts "$name = $value"
+    }
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
