@@ -207,7 +207,7 @@ The buffer has three bodies against the core's 289 and is simulated as signoff e
 | `make rules` | Measures LU.b and the wide-metal spacing rules on every drawn leaf's GDS with the project's own KLayout deck (layout/own_rules.tcl); `make test` runs it too |
 | `make crossings`, `make wake-crossings` | Runs the short benches of both outputs (and the wake at two) at the crossings of process, supply and temperature that CI does not run (corners/crabgap_crossings.toml) |
 | `make dr3`, `make dr8`, `make dr9` | Runs the review cases outside CI: stuck KICK and PRE flops, codes 0 and 31 at ss_cold and ff_hot, controls from a lower VDDD |
-| `make mc` | Runs tc, trim, psrr and trim1v0 (the second output's level after both code searches) on 300 mismatch samples at tt and prints worst, mean and sigma |
+| `make mc` | Runs tc, trim (both outputs' errors after the two code searches) and psrr on 300 mismatch samples at tt and prints worst, mean and sigma |
 | `make plots` | Redraws the datasheet's plots in doc/plots from the extracted core and the model (installs gnuplot-nox if it is missing) |
 | `signoff sim signoff/crabgap.toml seq` | Runs the sequencer's self-checking bench around the real-number model and its reset test in Icarus (bench/seq.tcl), as `signoff run` does |
 | `make flow` | Takes the sequencer through the kit's stock OpenROAD flow in build/flow and prints its routing violations, derate and worst setup and hold slack at the slow and fast corners (flow/crabgap_seq.tcl, also the bench flow) |
@@ -227,7 +227,7 @@ SG13G2 kit under `$PDK_ROOT`.
 | VDDA | supply | analog supply, 1.14 to 1.32 V |
 | VDDD | supply | sequencer supply, same range |
 | VSS | ground | common ground |
-| PD | input | 1 powers the macro down, asynchronously; must be 1 while the supplies ramp |
+| PD | input | 1 powers the macro down, asynchronously; must be 1 while the supplies ramp. The sequencer's flops reset on its rising edge (the clock is gated in power-down), so in RTL simulation too PD must rise after time zero |
 | CLK | input | sequencer clock, 10 MHz |
 | TRIM[4:0] | input | R3 tap code, static, 16 nominal |
 | VREF | output | 600 mV into at most 5 pF, pulled to VSS in power-down |
@@ -245,7 +245,7 @@ SG13G2 kit under `$PDK_ROOT`.
 | model/ | the real-number model crabgap_model.sv, its testbench, the parameter fit (fit.tcl) and the datasheet records (records.tcl) |
 | flow/ | the sequencer's ORFS script, its config.mk and SDC |
 | plots/ | the decks and configuration that draw the datasheet's curves, and their generator plots.tcl |
-| bench/ | ngspice decks, one per bench, the code searches (trim.tcl, and trim1v0.tcl for both trims), the model bench (model.tcl) and the sequencer's testbenches with their runner (seq.tcl) |
+| bench/ | ngspice decks, one per bench, the search of both trim codes (trim.tcl), the wake with its operating points (wake.tcl), the model bench (model.tcl) and the sequencer's testbenches with their runner (seq.tcl) |
 | layout/ | the leaves' Magic scripts and their shared drawing procedures (draw.tcl), the EXTBlock, flat extraction, netlist and picture steps, and the own rule deck |
 | corners/ | the crossings configuration, its runner and the mismatch summary |
 | signoff/ | crabgap.toml and one configuration of each drawn leaf (crabgap_core, crabgap_ota, crabgap_buf, crabgap_startup, crabgap_trim with the locked limits they include, and crabgap_buf1v0 with its own row), and pending |
