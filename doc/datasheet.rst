@@ -45,7 +45,9 @@ Pins
      - common ground
    * - PD
      - input
-     - 1 powers the macro down, asynchronously. It must be 1 while the supplies ramp.
+     - 1 powers the macro down, asynchronously. It must be 1 while the supplies ramp, and its
+       rising edge resets the sequencer, whose clock is gated in power-down (in RTL simulation
+       too, PD must rise after time zero).
    * - CLK
      - input
      - sequencer clock, 10 MHz
@@ -99,7 +101,8 @@ PD falls, EN rises at once and the core's trickle bias starts. The released PD t
 two synchroniser flops, after which the sequencer gives KICK for 4 clocks (a start-up kick
 on the core) and PRE for 8 clocks, during which a VDDA/2 divider precharges VREF while the
 buffer's output stage is held off. The sequencer then waits for the core's ALIVE, runs on to
-a count of 38 and raises READY, which also stops its clock. If ALIVE drops while it settles,
+a count of 38 and raises READY, which also stops its clock. The clock is stopped while PD
+is high as well, since the chip's clock keeps running between frames. If ALIVE drops while it settles,
 the count goes back, so READY never comes less than a full settling count after ALIVE. PD
 clears everything again at once, and a second wake after a short power-down behaves as the
 first.
@@ -116,16 +119,18 @@ peak is in the results table), so a load on VREF1V0 should wait for READY.
 Results
 -------
 
-Every figure below comes from one CI run, ``.ci/run`` on a clean clone of commit 2b30dc9
-(2026-12-26), in which ``signoff run`` judged each row and ended SIGNOFF PASS on every
-configuration. All five analog leaves are drawn and simulated as extracted: the core as the
-project's netlist of ``make pex``, the others as signoff extracts them. The wake, supply
-current and start-up benches also run the sequencer as the kit's std-cell transistors, which
-signoff's tables label "schematic"; the other rows are labelled "configured". The rows of a
-leaf's own configuration simulate that leaf extracted and the others as the deck includes
-them. A limit marked with one corner is judged there alone, and "not run" means that the
-row's bench does not run at that corner. The model and the sequencer's rows follow in their
-own tables.
+Every figure below comes from one CI run, ``.ci/run`` on a clean clone of commit a2c5b26
+(2026-12-27, pinned to two cores), in which ``signoff run`` judged each row and ended SIGNOFF
+PASS on every configuration. All analog leaves and the second buffer are drawn and simulated
+as extracted: the core as the project's netlist of ``make pex``, the others as signoff
+extracts them. The wake and start-up benches also run the sequencer as the kit's std-cell
+transistors; signoff's tables label the start-up rows "schematic" and the others
+"configured". The wake bench wakes the macro first with EN1V0 at 1 and then, after a short
+power-down, with EN1V0 at 0, and VREF's wake rows are the worse of the two. The trim bench
+finds the R3 code with both outputs on, then TRIM1V0. The rows of a leaf's own configuration
+simulate that leaf extracted and the others as the deck includes them. A limit marked with
+one corner is judged there alone, and "not run" means that the row's bench does not run at
+that corner.
 
 .. list-table::
    :header-rows: 1
@@ -139,57 +144,87 @@ own tables.
      - Bench
    * - Box TC, 0 to 85 C, mid code (worst supply)
      - at most 80 ppm/C
-     - 2.68
-     - 16.39
-     - 8.65
+     - 3.26
+     - 16.33
+     - 11.69
      - tc
    * - Box TC, 30 mismatch samples (worst)
      - at most 120 ppm/C
-     - 54.21 (sample 7)
+     - 42.54 (sample 9)
      - not run
      - not run
      - tc
    * - Box TC of the core alone (worst supply, row core_tc_box of crabgap_core.toml)
      - at most 80 ppm/C
-     - 2.60
-     - 16.41
-     - 8.21
+     - 3.17
+     - 16.34
+     - 11.21
      - tc (core deck)
-   * - Error after the R3 code search, 27 C
+   * - Error after the R3 code search, 27 C, both outputs on
      - at most 0.4 %
-     - 0.0983
-     - 0.1286
-     - 0.1160
+     - 0.099
+     - 0.1293
+     - 0.115
      - trim
    * - Error after the R3 code search, trim leaf drawn (row trim_trimmed_error of crabgap_trim.toml)
      - at most 0.4 %
-     - 0.0984
-     - 0.1287
-     - 0.1165
+     - 0.0987
+     - 0.129
+     - 0.1157
      - trim (trim config)
    * - Error after the R3 code search, 30 mismatch samples (worst)
      - at most 0.4 %
-     - 0.2273 (sample 6)
+     - 0.2155 (sample 25)
+     - not run
+     - not run
+     - trim
+   * - VREF1V0 error after the R3 and TRIM1V0 searches, 27 C (project row vref1v0_level)
+     - at most 0.5 %
+     - 0.1018
+     - 0.1149
+     - 0.0944
+     - trim
+   * - VREF1V0 error after both searches, 30 mismatch samples (worst)
+     - at most 0.5 %
+     - 0.1290 (sample 12)
      - not run
      - not run
      - trim
    * - Line, 1.14 to 1.32 V, 27 C
      - at most 2 mV
-     - 0.347
+     - 0.348
      - 0.447
-     - 0.270
+     - 0.271
      - line
+   * - VREF1V0 line, 1.14 to 1.32 V, 27 C (project row)
+     - at most 3.3 mV
+     - 0.536
+     - 0.674
+     - 0.438
+     - line1v0
    * - PSRR at 10 kHz, 5 pF
      - at least 40 dB
-     - 43.70
-     - 42.12
-     - 45.63
+     - 43.66
+     - 42.07
+     - 45.56
      - psrr
+   * - VREF1V0 PSRR at 10 kHz, 5 pF (project row)
+     - at least 40 dB
+     - 43.51
+     - 41.97
+     - 45.29
+     - psrr1v0
+   * - VREF1V0 box TC, 0 to 85 C, mid codes (worst supply, project row)
+     - at most 80 ppm/C
+     - 5.43
+     - 13.03
+     - 12.91
+     - tc1v0
    * - VREF settled within 0.5 % after PD falls (worse of two wakes)
      - at most 5 us
-     - 2.26
-     - 3.20
-     - 2.04
+     - 2.38
+     - 3.5
+     - 2.17
      - wake
    * - READY after PD falls
      - at most 5 us
@@ -197,41 +232,41 @@ own tables.
      - 3.925
      - 3.925
      - wake
-   * - VREF at READY against its running DC value
+   * - VREF at READY against its running value (worse of two wakes)
      - at most 0.5 %
-     - 0.0015
-     - 0.0511
-     - 0.0005
+     - 0.0182
+     - 0.1541
+     - 0.0182
      - wake
-   * - VREF at the end of the wake run against its running DC value (project row, SR-1)
+   * - VREF1V0 at READY against its running value (project row)
      - at most 0.5 %
-     - 0.000957
-     - 0.000871
-     - 0.000001
+     - 0.0036
+     - 0.1286
+     - 0.0001
      - wake
-   * - VREF settled within 0.5 % in the second wake, after a short PD (project row, SR-2)
+   * - VREF at the end of each wake against its running value (project row, SR-1)
+     - at most 0.5 %
+     - 0.0115
+     - 0.0155
+     - 0.0158
+     - wake
+   * - VREF settled within 0.5 % in the second wake, EN1V0 at 0, after a short PD (project row, SR-2)
      - at most 5 us
-     - 2.26
-     - 2.13
-     - 2.04
+     - 2.38
+     - 1.96
+     - 2.17
      - wake
-   * - ALIVE in the short PD between the two wakes (project row, SR-2), mV
-     - -50 to 100 mV
-     - 0.18
-     - 0.16
-     - 0.24
+   * - ALIVE in the short PD between the two wakes (project row, SR-2), V
+     - -0.05 to 0.1 V
+     - 4.8e-6
+     - 5.3e-6
+     - 5.7e-6
      - wake
    * - VREF before PRE falls against VDDA/2 (project row precharge_level, RV-5)
      - at most 5 %
-     - 0.63
+     - 0.62
      - 2.17
      - 0.13
-     - wake
-   * - Peak VREF during a wake, before READY (RV-4; printed, no limit)
-     - none
-     - 612.3 mV
-     - 604.6 mV
-     - 660.9 mV
      - wake
    * - Settled VREF, mid code (row at tt only)
      - 594 to 606 mV
@@ -239,141 +274,43 @@ own tables.
      - not run
      - not run
      - wake
-   * - Supply current, enabled (VDDA and VDDD; row at tt only)
+   * - Supply current, EN1V0 at 0 (VDDA and VDDD; row at tt only)
      - at most 40 uA
-     - 34.99
+     - 35.0
      - not run
      - not run
-     - iq
-   * - VDDA current in power-down (row at ff_hot only)
+     - wake
+   * - Supply current with both outputs (project row at tt only)
+     - at most 55 uA
+     - 48.21
+     - not run
+     - not run
+     - wake
+   * - VDDA current in power-down, EN1V0 at 1 (row at ff_hot only)
      - at most 200 nA
      - not run
      - not run
-     - 108.7
-     - iq
+     - 136.3
+     - wake
+   * - Sequencer's VDDD current in power-down, CLK running (project row at ff_hot only, RV-17)
+     - at most 1.5 uA
+     - not run
+     - not run
+     - 0.771
+     - wake
    * - Buffer phase margin, 5 pF, double injection
      - at least 60 deg
-     - 78.5
-     - 91.8
-     - 72.2
+     - 78.7
+     - 92.6
+     - 72.3
      - bufloop
    * - Buffer phase margin, buffer config (row buf_phase_margin of crabgap_buf.toml)
      - at least 60 deg
-     - 78.5
-     - 91.7
-     - 72.2
+     - 78.7
+     - 92.3
+     - 72.3
      - bufloop (buffer config)
-   * - PTAT loop phase margin, double injection
-     - at least 45 deg
-     - 83.0
-     - 83.1
-     - 82.6
-     - coreloop
-   * - CTAT loop phase margin, double injection
-     - at least 45 deg
-     - 66.9
-     - 67.7
-     - 67.4
-     - coreloop
-   * - CTAT loop phase margin, OTA config (row ota_ctat_loop_phase_margin of crabgap_ota.toml)
-     - at least 45 deg
-     - 66.8
-     - 67.7
-     - 67.4
-     - coreloop (OTA config)
-   * - VREF 20 us after PD falls, no clock, supply ramped from 0 V
-     - 552 to 648 mV
-     - 596.6
-     - 598.9
-     - 594.8
-     - startup
-   * - VREF 20 us after PD falls, start-up config (row startup_core_startup of crabgap_startup.toml)
-     - 552 to 648 mV
-     - 596.6
-     - 598.9
-     - 594.8
-     - startup (start-up config)
-   * - Noise, 10 Hz to 100 kHz, estimated from .noise (stretch)
-     - at most 150 uV rms
-     - 154.34
-     - not run
-     - not run
-     - noise
-   * - Real-number model against transistors, worst over 0 to 85 C (row model_vs_transistors)
-     - at most 1 mV
-     - 0.0447
-     - 0.0768
-     - 0.0325
-     - model
-   * - Real-number model's box TC, 0 to 85 C (project row model_tc_box, RV-8)
-     - at most 80 ppm/C
-     - 3.59
-     - 18.20
-     - 8.72
-     - model
-   * - Core settled within 0.2 % after PD falls (printed, no limit)
-     - none
-     - 2.50 us
-     - 3.38 us
-     - 2.25 us
-     - wake
-   * - Sequencer current after READY (VDDD; printed, no limit)
-     - none
-     - 0.15 uA
-     - not run
-     - 0.84 uA
-     - iq
-
-Second output
--------------
-
-The results table above is that of commit 2b30dc9, before the second output. Commit 544c33e
-adds it, and its clean-clone CI run on six cores (2026-12-26 17:18 to 17:57 UTC) was stopped
-before its wake1v0 bench and fault checks had finished; every other bench of crabgap.toml and
-all seven configurations' DRC, LVS and rows had passed. Its figures for the second output, with
-EN1V0 at 1, and for the rows of the specification that the second output moved:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 16 10 10 10 14
-
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Bench
-   * - VREF1V0 error after the R3 and TRIM1V0 searches, 27 C
-     - at most 0.5 %
-     - 0.1018
-     - 0.1149
-     - 0.0944
-     - trim1v0
-   * - VREF1V0 error after both searches, 30 mismatch samples (worst)
-     - at most 0.5 %
-     - 0.1290
-     - not run
-     - not run
-     - trim1v0
-   * - VREF1V0 box TC, 0 to 85 C, mid codes (worst supply)
-     - at most 80 ppm/C
-     - 5.43
-     - 13.03
-     - 12.91
-     - tc1v0
-   * - VREF1V0 line, 1.14 to 1.32 V, 27 C
-     - at most 3.3 mV
-     - 0.536
-     - 0.674
-     - 0.438
-     - line1v0
-   * - VREF1V0 PSRR at 10 kHz, 5 pF
-     - at least 40 dB
-     - 43.51
-     - 41.97
-     - 45.29
-     - psrr1v0
-   * - Second buffer phase margin, 5 pF, double injection
+   * - Second buffer phase margin, 5 pF (project row)
      - at least 60 deg
      - 73.1
      - 73.2
@@ -384,54 +321,105 @@ EN1V0 at 1, and for the rows of the specification that the second output moved:
      - 73.1
      - 73.2
      - 73.0
-     - bufloop1v0
-   * - Model's VREF1V0 against transistors, 0 to 85 C
+     - bufloop1v0 (its config)
+   * - PTAT loop phase margin, double injection
+     - at least 45 deg
+     - 83.0
+     - 83.0
+     - 82.6
+     - coreloop
+   * - CTAT loop phase margin, double injection
+     - at least 45 deg
+     - 66.8
+     - 67.7
+     - 67.3
+     - coreloop
+   * - CTAT loop phase margin, OTA config (row ota_ctat_loop_phase_margin of crabgap_ota.toml)
+     - at least 45 deg
+     - 66.8
+     - 67.7
+     - 67.3
+     - coreloop (OTA config)
+   * - VREF 20 us after PD falls, no clock, supply ramped from 0 V
+     - 552 to 648 mV
+     - 596.6
+     - 598.9
+     - 594.7
+     - startup
+   * - VREF 20 us after PD falls, start-up config (row startup_core_startup of crabgap_startup.toml)
+     - 552 to 648 mV
+     - 596.6
+     - 598.9
+     - 594.7
+     - startup (start-up config)
+   * - Noise, 10 Hz to 100 kHz, estimated from .noise (stretch)
+     - at most 150 uV rms
+     - 154.2
+     - not run
+     - not run
+     - noise
+   * - Real-number model against transistors, worst over 0 to 85 C
+     - at most 1 mV
+     - 0.0821
+     - 0.0811
+     - 0.1474
+     - model
+   * - Model's VREF1V0 against transistors, 0 to 85 C (project row)
      - at most 1 mV
      - 0.0988
      - 0.1273
      - 0.0948
      - model
-   * - VREF1V0 at READY against its running DC value
-     - at most 0.5 %
-     - 0.0042
-     - 0.1286
-     - 0.0001
-     - wake1v0
-   * - Supply current with both outputs (row at tt only)
-     - at most 55 uA
-     - 48.21
-     - not run
-     - not run
-     - wake1v0
-   * - Box TC of VREF, 0 to 85 C (worst supply)
+   * - Real-number model's box TC, 0 to 85 C (project row model_tc_box, RV-8)
      - at most 80 ppm/C
-     - 3.26
-     - 16.33
-     - 11.69
-     - tc
-   * - PSRR of VREF at 10 kHz
-     - at least 40 dB
-     - 43.66
-     - 42.07
-     - 45.56
-     - psrr
-   * - VDDA current in power-down, EN1V0 at 1 (row at ff_hot only)
-     - at most 200 nA
+     - 3.6
+     - 18.2
+     - 8.72
+     - model
+   * - Sequencer bench failures, of its checks (Icarus, RTL and model)
+     - none
+     - 0
      - not run
      - not run
-     - 136.0
-     - iq
-   * - Supply current, EN1V0 at 0 (row at tt only)
-     - at most 40 uA
-     - 34.99
+     - seq
+   * - Sequencer bench checks
+     - at least 20
+     - 72
      - not run
      - not run
-     - iq
+     - seq
+   * - Sequencer outputs unknown after reset (Icarus)
+     - none
+     - 0
+     - not run
+     - not run
+     - seq
+   * - Sequencer flow: violations after routing, 5 % derate
+     - none
+     - 0
+     - not run
+     - not run
+     - flow
+   * - Sequencer flow: worst setup and hold slack, slow corner
+     - at least 0 ns
+     - 8.687, 0.440
+     - not run
+     - not run
+     - flow
+   * - Sequencer flow: worst setup and hold slack, fast corner
+     - at least 0 ns
+     - 9.428, 0.153
+     - not run
+     - not run
+     - flow
 
-The wake1v0 figures come from ``signoff sim`` runs of wake1v0 on this commit's netlist (2026-12-26 18:44 to 19:06 UTC); the two-core clean-clone CI run of the same commit gave the same at tt and ss_cold, and was still running at ff_hot.  The second buffer loads VTAP with its input pair's gates and takes IB_BUF through a
-switch, but the off NMOS of the switch on its cascode gates leaks from VTAP at ff_hot, which
-took VREF's box TC there from 8.65 to 11.69 ppm/C. EN1V0 cannot reach the analog part while PD
-is 1, so the power-down current is the same with EN1V0 at 0.
+The wake bench also printed the core's own settling time to 0.2 % (2.66, 3.71 and 2.41 us at
+tt, ss_cold and ff_hot), the sequencer's VDDD current after READY (0.152, 0.108 and 0.875 uA)
+and in power-down with the clock running (0.150, 0.107 and 0.771 uA), and VREF1V0's peak in
+the wake (1162, 998 and 1266 mV). The second buffer loads VTAP with its input pair's gates and
+takes IB_BUF through a switch, but the off NMOS of the switch on its cascode gates leaks from
+VTAP at ff_hot, which took VREF's box TC there from 8.65 to 11.69 ppm/C. EN1V0 cannot reach the
+analog part while PD is 1, so the power-down current is the same with EN1V0 at 0.
 
 Model
 -----
@@ -639,9 +627,11 @@ KICK, 8 of PRE, and READY at a count of 38 once the synchronised ALIVE is high. 
 3.925 us after PD fell at every corner (wake bench, CI run above). EN1V0 is held by a latch
 that is open while PD is 1 (the kit's sg13g2_dlhq_1), and EN1V0_ON is EN and the latched value.
 The self-checking bench around the RTL and the real-number model (bench/seq_tb.sv, ``signoff
-sim signoff/crabgap.toml seq``, in the CI run above) made 58 checks with no failure, among
+sim signoff/crabgap.toml seq``, in the CI run above) made 72 checks with no failure, among
 them EN1V0 toggled while running (no change until the next wake) and during power-down (taken
-at the next wake), and the reset test found no unknown output after PD rose (14 cases). The planted logic fault
+at the next wake), the gated clock held still over 224 clock edges in power-down, and the
+first clock edge after PD falls reaching the synchronisers with PD falling in either phase of
+the clock. The reset test found no unknown output after PD rose (16 cases). The planted logic fault
 alive_drop_holds_count, which lets a drop of ALIVE hold the count, was caught by the CI run's
 fault check (3 failed checks in a run of the same bench on a patched copy, 2026-12-26 03:19
 UTC).
@@ -659,12 +649,12 @@ with a 100 ns clock and a 5 % derate, early and late:
      - Fast corner
      - Limit
    * - Worst setup slack
-     - 8.771 ns
-     - 9.461 ns
+     - 8.687 ns
+     - 9.428 ns
      - at least 0
    * - Worst hold slack
-     - 0.423 ns
-     - 0.147 ns
+     - 0.440 ns
+     - 0.153 ns
      - at least 0
    * - Violations after detailed routing
      - 0

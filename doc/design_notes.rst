@@ -1375,3 +1375,383 @@ transistors. The project row model_tc_box fails at every corner, and CI's fault 
 that row. A first version that turned two R1 units into dummies instead stopped the model
 bench at ff_hot on a singular matrix in its ladder deck, which the fault check counts as a
 crash and not a catch, so the fault adds units at the row ends instead.
+
+CI on two cores
+---------------
+
+With the second output, CI no longer ended within 120 minutes on two cores. The wake with
+EN1V0 at 0, wake1v0 (the same 14 us with EN1V0 at 1) and iq (a third transient of the whole
+macro for the supply currents) cost 31 to 32, about the same, and 22 to 27 CPU-minutes a
+corner, and a clean clone of 544c33e pinned to two cores had not ended after 111 minutes.
+The changes below are each kept only where the figures stay within the last digit that their
+rows report, unless the entry says why a figure moved.
+
+One wake transient
+~~~~~~~~~~~~~~~~~~
+
+bench/wake.tcl is now the only transient of the whole macro in crabgap.toml. It first runs an
+operating point of crabgap_analog, with the controls as the sequencer holds them after READY,
+once with EN1V0 at 1 and once at 0, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. These are
+the running values that each wake is judged against, in place of a second crabgap_analog
+simulated through every timepoint. Then one transient of 12.5 us holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Time
+     - What is judged
+   * - 0 to 0.5 us
+     - PD high with EN1V0 at 1 and the clock running: pd_na (VDDA) and seq_pd_ua (VDDD),
+       averaged over the last three clock periods
+   * - 0.5 to 6 us
+     - Wake with both outputs: VREF's wake figures against the running value with EN1V0 at
+       1, VREF1V0's, and on_both_ua over the last 0.5 us
+   * - 6 to 7 us
+     - Short power-down, EN1V0 falls at 6.5 us: alive_pd_v
+   * - 7 to 12.5 us
+     - Wake with VREF alone: VREF's wake figures against the running value with EN1V0 at 0,
+       and on_ua over the last 0.5 us
+
+A failed operating point, a core current under 10 uA in either mode, or VREF1V0 under 0.9 V
+stops the bench before the transient, and every check of the old decks stays: no figure while
+the core is not running at the end of a wake (DR-4), none while a wake has not settled by its
+end, and none while READY rose inside a current window. bench/wake.tcl reads every figure
+from the log and stops on an ngspice error or a failed measure (tests/wake.test).
+
+The wake rows of the specification are now the worse of the two wakes, so they hold with
+EN1V0 at 1 too (RV-14). Three figures moved for that reason, not through the merge. Runs of
+``signoff sim`` of the wake on 9eb42f3's bench (2026-12-27 00:35 to 00:54 UTC, one per corner
+side by side), against the README's figures of the separate decks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settle_us, separate wake (EN1V0 at 0) / merged
+     - 2.26 / 2.38
+     - 3.43 / 3.50
+     - 2.04 / 2.17
+   * - ready_error_pct, separate / merged
+     - 0.0015 / 0.0182
+     - 0.125 / 0.154
+     - 0.0005 / 0.0182
+   * - end_error_pct, separate / merged
+     - 0.00096 / 0.0115
+     - 0.00087 / 0.0155
+     - 0.000001 / 0.0158
+   * - pd_na (iq, EN1V0 at 1) / merged
+     - not run / 4.48
+     - not run / 0.79
+     - 136.0 / 136.3
+   * - on_ua (iq) / merged
+     - 34.99 / 35.00
+     - not run / 29.47
+     - not run / 45.10
+   * - on_both_ua (wake1v0) / merged
+     - 48.21 / 48.21
+     - not run / 40.20
+     - not run / 62.83
+   * - ready_error_pct of VREF1V0 (wake1v0) / merged
+     - 0.0042 / 0.0036
+     - 0.1286 / 0.1286
+     - 0.0001 / 0.0001
+
+At ss_cold the worse wake is now the one with both outputs (settle_1_us 3.50 us, against 1.96
+us for the wake with VREF alone). At tt and ff_hot the second wake, with EN1V0 at 0 after a
+wake with both outputs, is the worse one: 5.5 us after PD falls its T16 still sits 64 uV
+above the running value at tt and VREF 68 uV (the figures of the separate deck, whose two
+wakes both ran with EN1V0 at 0, were under 6 uV). So something of the first wake's second
+output, which the next power-down does not clear within 1 us, slows the core's tail. It is
+about 30 times inside the 0.5 % of ready_valid. The second buffer's switch on VTAP (RV-15) is
+the first suspect and has not been looked at further.
+
+Time of the merged wake
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The merged wake took 1135, 1135 and 1160 s of CPU at tt, ss_cold and ff_hot (the runs above,
+``/usr/bin/time`` on ``signoff sim -j 1``, with five to eight other ngspice runs on the
+machine's eight cores), about 19 CPU-minutes a corner against some 84 for the three separate
+transients. That is above the plan's 12. Slices of the same deck at tt, run by hand with
+ngspice's rusage, show where it goes (2026-12-27 00:24 to 00:32 UTC, same load):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Slice
+     - Step limit
+     - Accepted timepoints
+     - Iterations
+     - CPU s
+   * - PD high, clock gated, 1 us
+     - 2 ns
+     - 1177
+     - 4373
+     - 69
+   * - PD high, clock gated, 1 us
+     - 50 ns
+     - 690
+     - 3288
+     - 52
+   * - PD high 1 us, then 2 us of a wake
+     - 2 ns
+     - 4412
+     - 20329
+     - 255
+   * - PD high 1 us, then 2 us of a wake
+     - 10 ns
+     - stopped on "timestep too small" at node clk, 1.27 us
+     -
+     - 104
+
+With the flops' clock gated, every edge of the running CLK still costs some 30 timepoints at
+the clock pin, the gate and its breakpoints, so the quiet stretches are set by the clock and
+not by the 2 ns step limit. The whole deck with a 50 ns limit took 976 s against 1047 s with
+2 ns (7 %), moved settle_1_us from 2.2368 to 2.2259 us and t16_over_pct from 6.44 to 6.14,
+and a 10 ns limit stopped as above, so the limit stays at 2 ns. The first power-down was cut
+from 1 us to 0.5 us (its currents start from the operating point and are averaged over three
+clock periods; pd_na stayed at 4.4751 nA at tt). The wakes were not shortened, since each runs
+1.6 us past READY and the end error of SR-1 is taken in its last 0.5 us, where the tail
+above is still moving.
+
+Sequencer clock in power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock gate now also closes while PD is 1 (GATE is READY or PD, inverted), since the chip's
+clock keeps running between frames (RV-17). With PD high and CLK at 10 MHz, VDDD drew 2.950 uA
+at tt and 4.567 uA at ff_hot with the old RTL, and 0.148 and 0.769 uA with the gate (the kit's
+std cells on transistors from build/crabgap_seq.spice, a 2 us transient averaged over its last
+microsecond, 2026-12-27). The wake bench prints it as seq_pd_ua (0.150, 0.107 and 0.771 uA in
+the runs above), and the project row sequencer_pd_current holds it to 1.5 uA at ff_hot.
+The sequencer's bench now makes 72 checks (58 before): the gated clock does not toggle over
+224 CLK edges in power-down, and the first rising edge after PD falls reaches the
+synchronisers with PD falling in the low and in the high phase of CLK, with KICK, PRE and
+READY at the same edges as before. Run on copies, the old RTL failed pd_clock_gated, a gate
+that opens one cycle late failed 18 checks and a gate without its latch 15. The flow routes
+with no violation (slack 8.687/0.440 ns slow, 9.428/0.153 ns fast).
+
+With no clock in power-down, nothing but PD's rising edge resets the flops. In RTL simulation
+a PD that is 1 from time zero without an edge (a variable declared as 1, or a constant assign)
+therefore leaves every flop unknown, and READY stays unknown after PD falls. The model's
+testbench declared PD that way, and its Icarus run then never ended. It now raises PD at time
+zero with ``#0``, after every flop waits on the edge. On the chip PD rises with VDDD while the
+supplies ramp, which the port table already asks for.
+
+The start-up leaf without the sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With no clock the sequencer only inverts PD and holds KICK and PRE in reset, so the start-up
+leaf's own deck (bench/startup_startup.sp) now drives crabgap_analog from sources through 1
+kOhm in place of the sequencer's transistors. crabgap.toml's startup bench keeps the whole
+macro. vref_mv stayed at 596.646, 598.872 and 594.686 mV at tt, ss_cold and ff_hot, and a run
+took 52, 55 and 44 s of CPU against 123, 120 and 115 s (``signoff sim -j 1`` of both decks,
+2026-12-27 00:09 to 00:18 UTC, on a loaded machine). The old deck also had signoff extract the
+sequencer's std cells first. kick_max_v is now KICK after the VDDA re-driver (under 0.4 mV).
+
+A larger truncation tolerance was tried as well: with trtol 30 the merged deck stopped on
+"timestep too small" at an npn13G2 instance of the core 1.57 us into the run at tt, and at
+ff_hot too (2026-12-27 02:28 UTC), so trtol stays at ngspice's default.
+
+One search for both trim codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bench/trim.tcl now runs the R3 search with both outputs on (EN1V0 at 1, TRIM1V0 at 4), then
+the TRIM1V0 search at the chosen R3 code, and prints error_pct for VREF and error1v0_pct for
+VREF1V0, so no R3 search runs twice. trimmed_error is therefore judged with the second
+output running. ``signoff sim`` of the merged bench (2026-12-27 01:10 to 01:53 UTC, 30
+samples at tt) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - error_pct, R3 search with EN1V0 at 0 (README) / merged
+     - 0.0983 / 0.0990
+     - 0.1286 / 0.1293
+     - 0.1160 / 0.1150
+   * - error1v0_pct, trim1v0 (README) / merged
+     - 0.1018 / 0.1018
+     - 0.1149 / 0.1149
+     - 0.0944 / 0.0944
+   * - worst of 30 samples, error_pct / error1v0_pct
+     - 0.2155 (sample 25) / 0.129 (sample 12)
+     -
+     -
+
+VREF moves by about 4 uV between the two modes of EN1V0, which is what moved error_pct in
+its last digit. One merged search cost about 75 s of CPU at tt (2274 to 2407 s for the 31
+searches of each corner's run at three jobs), in three ngspice runs.
+
+Shorter plateaus did not pay. With 4 us plateaus in place of 8 us, the first run's jump from
+code 8 to 24 had not settled at ss_cold (VREF moved 186 uV between the two windows). With 8
+us after a jump of more than two codes and 4 us after a step, every figure of the 30 samples
+at tt and of ss_cold and ff_hot came out the same to the last digit, but the 30 samples took
+2304 s, the same as before. A run's cost lies in its first microseconds and in each code
+change, not in the flat stretches: on sample 5 at tt, a run with one code cost 2 s to 0.01
+us, 14 s to 2 us and 17 s to 4 us, and one with three codes 25.5 s to 12 us. An ``op`` for
+each code after an ``alter`` needed dynamic gmin stepping each time (35 s for three codes),
+and so did a DC sweep over a code index (33 s). The bench keeps its 8 us plateaus.
+
+Profile of CI
+~~~~~~~~~~~~~
+
+No profile of d1cefaa was made: its CI did not end within two hours on two cores (RV-13),
+and the review's figures above stand for it. Both profiles below are of ``.ci/run`` on a
+clean clone with an empty HOME under ../shared/tools/cpu-profile, which times every ngspice
+run. The first is of 9eb42f3 on all eight cores (2026-12-27 01:32 to 02:15 UTC), while
+other simulations kept three to five further cores busy. The second is of a2c5b26, whose benches are those of 9eb42f3, under ``taskset -c
+0,1`` (2026-12-27 02:57 to 04:23 UTC), while three mismatch runs of the trim bench ran on the other six cores
+(their processes were held to cores 2 to 7), so it is not of an idle machine either.
+CPU-minutes are user and system time of ngspice, summed over the runs of each
+configuration and bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 14 14 14
+
+   * - Configuration and bench
+     - Runs
+     - CPU-min, 8 cores
+     - CPU-min, 2 cores
+     - Worst run, 2 cores
+   * - crabgap wake
+     - 6
+     - 61.3
+     - 56.7
+     - 19.4
+   * - crabgap trim
+     - 101
+     - 44.7
+     - 39.3
+     - 0.6
+   * - crabgap tc
+     - 40
+     - 15.8
+     - 15.8
+     - 0.9
+   * - crabgap model
+     - 18
+     - 6.1
+     - 5.3
+     - 0.8
+   * - crabgap startup
+     - 3
+     - 6.3
+     - 5.1
+     - 1.7
+   * - fault reruns, model
+     - 18
+     - 5.2
+     - 4.8
+     - 0.6
+   * - crabgap_trim trim
+     - 9
+     - 3.8
+     - 4.0
+     - 0.6
+   * - crabgap tc1v0
+     - 9
+     - 3.9
+     - 3.2
+     - 0.4
+   * - crabgap_core tc
+     - 9
+     - 2.8
+     - 3.1
+     - 0.5
+   * - crabgap_startup startup
+     - 3
+     - 2.8
+     - 3.0
+     - 1.0
+   * - fault reruns, trim
+     - 9
+     - 3.4
+     - 2.7
+     - 0.4
+   * - crabgap_ota coreloop
+     - 3
+     - 2.2
+     - 2.5
+     - 1.0
+   * - crabgap coreloop
+     - 3
+     - 2.8
+     - 2.3
+     - 0.8
+   * - crabgap_buf1v0 bufloop1v0
+     - 3
+     - 1.6
+     - 1.8
+     - 0.8
+   * - crabgap bufloop1v0
+     - 3
+     - 2.0
+     - 1.7
+     - 0.7
+   * - crabgap_buf bufloop
+     - 3
+     - 1.4
+     - 1.6
+     - 0.6
+   * - crabgap bufloop
+     - 3
+     - 1.7
+     - 1.4
+     - 0.5
+   * - crabgap psrr1v0
+     - 3
+     - 1.2
+     - 1.0
+     - 0.4
+   * - crabgap psrr
+     - 3
+     - 0.8
+     - 0.8
+     - 0.3
+   * - crabgap line1v0
+     - 3
+     - 0.7
+     - 0.5
+     - 0.2
+   * - crabgap line
+     - 3
+     - 0.6
+     - 0.4
+     - 0.2
+   * - fault reruns, line
+     - 3
+     - 0.4
+     - 0.4
+     - 0.1
+   * - crabgap noise
+     - 1
+     - 0.3
+     - 0.2
+     - 0.2
+
+In all, ngspice took 171.8 CPU-minutes in the first run and 157.7 in the second, and the
+second run took 168.2 CPU-minutes (user and system time of the whole command) and 86.2
+minutes of wall time, ending ``283 passed, 0 failed`` with SIGNOFF PASS on all seven
+configurations. "fault reruns" are the runs of the [[fault]] checks, whose configuration is
+not named in their run folder. The CI budget asks for 120 CPU-minutes and 65 minutes on two
+cores, so CI is still about 48 CPU-minutes over, and that before the assembled macro and the
+variant (signoff/pending, ci_budget).
+
+The wake costs about 19 CPU-minutes a corner (19.4 at ss_cold), about the same on two pinned
+cores as on the loaded eight, against 31 to 32 for the wake alone on d1cefaa, and takes a
+third of the whole.
+The merged trim search costs about 75 s of CPU a search and 39 CPU-minutes in all, its 30
+samples most of it. Together with tc (40 runs, 16 CPU-minutes) these three benches are 70 %
+of the total, so the next levers belong there: fewer ngspice runs a search (each run's first
+microseconds and each code change dominate, see One search for both trim codes), a wake whose
+quiet stretches cost less than the clock edges of the running CLK, and tc's 30 samples.

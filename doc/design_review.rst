@@ -6,7 +6,10 @@ fixed where a fault could be shown. A second reading of the plan and specificati
 the cases SR-1 to SR-3, and a review of the first landing (the whole macro on the schematic)
 added RV-1 to RV-6. A review of the landing that drew the core added RV-7 to RV-12, and the
 plan of the second output added DR-10 to DR-14, of which DR-11 and DR-13 belong to the
-curvature-corrected variant. This
+curvature-corrected variant. The review of the landing with the second output added RV-13
+to RV-19, and that of the plan for CI and the second output's repairs DR-15 to DR-19; RV-15,
+RV-16, RV-19 and DR-19 belong to the repairs of the second output and the wake, not yet made.
+This
 table keeps each finding with its failing case, its severity,
 the fix and the run that covers it today. "Not yet run" means the run belongs to the corner
 work and has not been made.
@@ -69,8 +72,9 @@ work and has not been made.
    * - DR-7
      - Core legs take 12 uA and eleven flops at 10 MHz take 2.4 to 3.6 uA.
      - misses the current budget
-     - Budget corrected; the sequencer's clock is gated with sg13g2_lgcp_1 after READY.
-     - iq bench prints seq_ua apart; supply_current_on at tt in CI.
+     - Budget corrected; the sequencer's clock is gated with sg13g2_lgcp_1 after READY, and
+       in power-down too (RV-17).
+     - wake bench prints seq_ua apart; supply_current_on at tt in CI.
    * - DR-8
      - A five-deep transmission-gate tree at 0.6 V and 1.14 V settles slowly at ss_cold.
      - risk to wake at ss_cold
@@ -83,43 +87,45 @@ work and has not been made.
      - risk to tc_box and power-down current
      - Every control is re-driven by VDDA inverters in crabgap_analog.
      - tc_split and iq with VDDD at 1.14 V and VDDA at 1.32 V at ff_hot, outside CI:
-       8.42 ppm/C and 113.3 nA in power-down (design notes, Corners outside CI).
+       8.42 ppm/C and 113.3 nA in power-down (design notes, Corners outside CI). ``make dr9``
+       now runs the wake in place of iq, and has not been run again.
    * - DR-10
      - The R3 code leaves VREF up to half a step off and the two buffers' offsets differ, which
        VREF1V0 carries five thirds larger, so the second output's 0.5 % is used up at one
        sigma.
      - misses the second output's level budget
      - A fine tap of the second output's string, TRIM1V0[2:0], set by the measurement script
-       after the R3 code (bench/trim1v0.tcl). The 30 mismatch samples needed 0.35 % sd of
+       after the R3 code (bench/trim.tcl, one search for both codes). The 30 mismatch samples needed 0.35 % sd of
        correction, more than the plan's 0.125 % steps could reach (worst 0.418 %), so the
        step is about 0.23 % (design notes, Fine trim range short of the mismatch).
-     - rows vref1v0_level and vref1v0_level_mismatch, in the clean-clone CI run of 544c33e
-       that was stopped before its wake1v0 bench: 0.1018, 0.1149 and 0.0944 % at tt, ss_cold
-       and ff_hot, worst of 30 samples 0.129 %. The 300-sample run is not yet made
-       (signoff/pending, vref1v0_level_mc_300).
+     - rows vref1v0_level and vref1v0_level_mismatch in CI: 0.1018, 0.1149 and 0.0944 % at
+       tt, ss_cold and ff_hot, worst of 30 samples 0.129 %. The 300-sample run is not yet
+       made (signoff/pending, trim_mc_300).
    * - DR-12
      - The second output's wide PMOS holds 1.32 V at VSG = 0 in power-down and a short one
        leaks 100 to 250 nA at ff, 85 C.
      - risk to supply_current_pd
      - The output PMOS is 1 um long. supply_current_pd is judged with EN1V0 at 1.
-     - iq with EN1V0 at 1 at ff_hot in the same run: 136.0 nA against 200 nA (108.7 nA before
-       the second output); the leaf alone leaks 22 to 25 nA at ff_hot, 1.32 V (development
+     - the wake's power-down with EN1V0 at 1 at ff_hot in CI: 136.3 nA against 200 nA (108.7 nA
+       before the second output); the leaf alone leaks 22 to 25 nA at ff_hot, 1.32 V (development
        deck on the schematic).
    * - DR-14
      - EN1V0 rising after READY would start VREF1V0 from VSS while READY stays 1.
      - breaks READY's meaning
      - The sequencer latches EN1V0 only while PD is 1, so a change takes effect at the next
        wake.
-     - the sequencer's bench in the same run: 58 checks and no failure, among them EN1V0
-       toggled while running and during power-down, and no unknown output after reset in 14
-       cases; a copy without the latch fails 5 checks. wake1v0 on the same netlist: VREF1V0 within 0.0042, 0.1286 and 0.0001 % of its running value at READY at tt, ss_cold and ff_hot.
+     - the sequencer's bench in CI: 72 checks and no failure, among them EN1V0 toggled while
+       running and during power-down, and no unknown output after reset in 16 cases; a copy
+       without the latch failed 5 of the 58 checks of the bench at the time. The wake with
+       EN1V0 at 1 in CI: VREF1V0 within 0.0036, 0.1286 and 0.0001 % of its running value at READY at tt,
+       ss_cold and ff_hot.
    * - SR-1
      - The wake rows take VREF's final value from the end of their own short run, so a slow
        tail at ss_cold passes.
      - risk, wake rows pass on a slow tail
-     - The wake bench compares VREF with the running DC operating point of a second
-       crabgap_analog at the same corner, supply and code, and prints no settle figure when
-       VREF or the core is still outside its band at the end of a wake.
+     - The wake bench compares VREF with the operating point of crabgap_analog at the same
+       corner, supply, code and mode of EN1V0, and prints no settle figure when VREF or the
+       core is still outside its band at the end of a wake.
      - wake bench, every corner in CI; the project's own row wake_end_error in
        signoff/crabgap.toml holds the end of each wake to 0.5% of the running value.
    * - SR-2
@@ -248,3 +254,57 @@ work and has not been made.
      - the table claimed runs that do not exist
      - Each now names the fault that CI runs.
      - this table.
+   * - RV-13
+     - CI did not end within 120 minutes on two cores: the wake with EN1V0 at 0, wake1v0 and
+       iq were three transients of the whole macro at each corner, 22 to 55 CPU-minutes each.
+     - CI cannot land on two cores
+     - One wake transient at each corner for both outputs and the currents, judged against
+       operating points of crabgap_analog in place of a second copy; the clock gated in
+       power-down; one search for both trim codes; the start-up leaf's deck without the
+       sequencer (design notes, CI on two cores).
+     - the profile of ``.ci/run`` on a clean clone of a2c5b26 pinned to two cores (design notes,
+       Profile of CI): 283 passed, 0 failed in 86.2 min and 168.2 CPU-minutes, still over the
+       65 minutes and 120 CPU-minutes of the budget (signoff/pending, ci_budget).
+   * - RV-14
+     - VREF's wake rows ran with EN1V0 at 0 only.
+     - a mode never judged
+     - The wake bench wakes the macro once with EN1V0 at 1 and once at 0, and VREF's wake
+       rows are the worse of the two, each against the running value in its own mode.
+     - wake at every corner in CI. At ss_cold the wake with both outputs is the worse
+       (wake_settle 3.50 us against 1.96 us).
+   * - RV-17
+     - With the chip's clock running, every flop toggled through power-down: VDDD drew 2.95
+       uA at tt and 4.56 uA at ff_hot.
+     - power-down is not down
+     - The clock gate also closes while PD is 1. PD's rising edge resets the flops.
+     - project row sequencer_pd_current (at most 1.5 uA at ff_hot): 0.771 uA at ff_hot, 0.150 uA at tt; the sequencer's
+       bench checks that the gated clock does not toggle in power-down and that the first
+       edge after PD falls reaches the synchronisers (72 checks, no failure).
+   * - RV-18
+     - The final commit had no complete CI run, and the README's tables came from two
+       commits.
+     - figures from no complete run
+     - One results table from one complete clean-clone run.
+     - the README and the datasheet: the two-core run of a2c5b26 above, with the eight-core wall time of 9eb42f3.
+   * - DR-15
+     - The locked rows read the supply currents from iq, which the merged wake removes.
+     - breaks supply_current_on and supply_current_pd
+     - The lock reads wake.on_ua and wake.pd_na; the project rows that read wake1v0 read the
+       wake bench.
+     - the lock comparison of signoff run; supply_current_on 35.00 uA at tt, supply_current_pd
+       136.3 nA at ff_hot.
+   * - DR-16
+     - Priced at the plan's per-run lines, crabgap and the leaves came to 131.5 CPU-minutes.
+     - breaks the CI budget
+     - The budget is runs times measured cost, samples, fault reruns and flows included.
+     - the profile's table in the design notes (CI on two cores): 168.2 CPU-minutes for crabgap and the leaves, of which the wake takes 56.7, the trim
+       search 39.3 and tc 15.8; not yet within the budget.
+   * - DR-17
+     - Removing the running copy, the gated power-down and shorter wakes leave the merged
+       wake at 20 to 23 CPU-minutes a corner, not 12.
+     - the wake's line cannot be met
+     - The merged wake timed at each corner; a larger step limit and trtol tried.
+     - the merged wake took 1135, 1162 and 1067 s of CPU at tt, ss_cold and ff_hot in
+       the two-core profile. A 50 ns step limit gained 7 % and moved figures, a 10 ns limit
+       and trtol 30 stopped on "timestep too small", so the line stays unmet at about 19
+       CPU-minutes a corner (design notes, Time of the merged wake).

@@ -36,112 +36,104 @@ code.
 
 ## Results
 
-The figures below are from the last complete CI run, `.ci/run` on a clean clone of commit
-2b30dc9 on 2026-12-26 with an empty HOME (`make build`, then `make test`), which ended
-`210 passed, 0 failed` in 25.6 min of wall time on this machine's eight cores, with SIGNOFF PASS on all
-six configurations. The configurations run side by side, and the three wakes set the length
-(about 17 min each). On two cores (`taskset -c 0,1`) a clean-clone run of commit 10b723e,
-whose code is that of 2b30dc9, ended `210 passed, 0 failed` in 76.5 min, while the
-mismatch runs and other work kept the other six cores busy. signoff wrote the figures to
-build/signoff/CONFIG/spec/values.csv. All are ngspice 45 runs with the kit's models, except
-the model, sequencer and flow rows, which are Icarus and OpenROAD runs of the same CI run.
-doc/datasheet.rst has the same figures with the mismatch, crossing and model records and the
-plots.
+The figures below are from one complete CI run, `.ci/run` on a clean clone of commit a2c5b26
+with an empty HOME (`make build`, then `make test`), pinned to two cores with `taskset -c 0,1`
+under ../shared/tools/cpu-profile (2026-12-27 02:57 to 04:23 UTC). It ended `283 passed, 0 failed` in 86.2 min of wall
+time with SIGNOFF PASS on all seven configurations, and took 168.2 CPU-minutes in all, 157.7
+of them in ngspice. The other six cores were not idle: three mismatch runs of the trim bench
+ran there. On all eight cores, a clean-clone run of commit 9eb42f3, whose benches are the same,
+ended `283 passed, 0 failed` in 42.8 min with other simulations beside it. The two-core run
+is over the CI budget of 65 minutes and 120 CPU-minutes (doc/design_notes.rst, Profile of CI;
+signoff/pending). signoff wrote the figures to build/signoff/CONFIG/spec/values.csv. All are
+ngspice 45 runs with the kit's models, except the model, sequencer and flow rows, which are
+Icarus and OpenROAD runs of the same CI run. doc/datasheet.rst has the same figures with the
+mismatch, crossing and model records and the plots.
 
-Netlists: every row of crabgap.toml simulates all five analog leaves as drawn and extracted.
-The core is the project's netlist of `make pex` (matched to the schematic by the pex check of
-crabgap_core.toml), and the OTA, buffer, start-up and trim leaves are signoff's own
-extractions of their GDS. The wake, supply current and start-up benches also run the
-sequencer as the kit's std-cell transistors from its Yosys netlist, which is not drawn with
-the leaves, so signoff's values.csv labels those rows "schematic" and the others
-"configured" (every listed cell extracted). Each leaf's own configuration judges its row on
-its extraction with the other leaves as the deck includes them (the core as drawn, the
-others as schematics). Each row names its bench; one bench at one corner is `signoff sim
-signoff/crabgap.toml BENCH --corner CORNER`.
+Netlists: every row of crabgap.toml simulates all five analog leaves and the second buffer
+as drawn and extracted. The core is the project's netlist of `make pex` (matched to the
+schematic by the pex check of crabgap_core.toml), and the other leaves are signoff's own
+extractions of their GDS. The wake and start-up benches also run the sequencer as the kit's
+std-cell transistors from its Yosys netlist, which is not drawn with the leaves. signoff's
+values.csv labels the start-up rows "schematic" for that reason, but it labels the wake's rows
+"configured", since the wake is a command bench that includes the sequencer's netlist itself.
+Each leaf's own configuration judges its row on its extraction with the other leaves as the
+deck includes them (the core as drawn, the others as schematics). Each row names its bench;
+one bench at one corner is `signoff sim signoff/crabgap.toml BENCH --corner CORNER`.
+
+The wake bench wakes the macro twice at each corner, first with EN1V0 at 1 and then, after a
+1 us power-down in which EN1V0 falls, with EN1V0 at 0. VREF's wake rows are the worse of the
+two, each against the running value of crabgap_analog in its own mode. The trim bench finds
+the R3 code with both outputs on and then TRIM1V0.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Box TC, 0 to 85 C, mid code (worst supply) | at most 80 ppm/C | 2.68 | 16.39 | 8.65 | tc |
-| Box TC, 30 mismatch samples (worst) | at most 120 ppm/C | 54.21 (sample 7) |  |  | tc |
-| Box TC of the core alone (worst supply, row core_tc_box of crabgap_core.toml) | at most 80 ppm/C | 2.60 | 16.41 | 8.21 | tc (core deck) |
-| Error after the R3 code search, 27 C | at most 0.4 % | 0.0983 | 0.1286 | 0.1160 | trim |
-| Error after the R3 code search, trim leaf drawn (row trim_trimmed_error of crabgap_trim.toml) | at most 0.4 % | 0.0984 | 0.1287 | 0.1165 | trim (trim config) |
-| Error after the R3 code search, 30 mismatch samples (worst) | at most 0.4 % | 0.2273 (sample 6) |  |  | trim |
-| Line, 1.14 to 1.32 V, 27 C | at most 2 mV | 0.347 | 0.447 | 0.270 | line |
-| PSRR at 10 kHz, 5 pF | at least 40 dB | 43.70 | 42.12 | 45.63 | psrr |
-| VREF settled within 0.5 % after PD falls (worse of two wakes) | at most 5 us | 2.26 | 3.20 | 2.04 | wake |
+| Box TC, 0 to 85 C, mid code (worst supply) | at most 80 ppm/C | 3.26 | 16.33 | 11.69 | tc |
+| Box TC, 30 mismatch samples (worst) | at most 120 ppm/C | 42.54 (sample 9) |  |  | tc |
+| Box TC of the core alone (worst supply, row core_tc_box of crabgap_core.toml) | at most 80 ppm/C | 3.17 | 16.34 | 11.21 | tc (core deck) |
+| Error after the R3 code search, 27 C, both outputs on | at most 0.4 % | 0.0990 | 0.1293 | 0.1150 | trim |
+| Error after the R3 code search, trim leaf drawn (row trim_trimmed_error of crabgap_trim.toml) | at most 0.4 % | 0.0987 | 0.1290 | 0.1157 | trim (trim config) |
+| Error after the R3 code search, 30 mismatch samples (worst) | at most 0.4 % | 0.2155 (sample 25) |  |  | trim |
+| VREF1V0 error after the R3 and TRIM1V0 searches, 27 C (project row vref1v0_level) | at most 0.5 % | 0.1018 | 0.1149 | 0.0944 | trim |
+| VREF1V0 error after both searches, 30 mismatch samples (worst) | at most 0.5 % | 0.1290 (sample 12) |  |  | trim |
+| Line, 1.14 to 1.32 V, 27 C | at most 2 mV | 0.348 | 0.447 | 0.271 | line |
+| VREF1V0 line, 1.14 to 1.32 V, 27 C (project row) | at most 3.3 mV | 0.536 | 0.674 | 0.438 | line1v0 |
+| PSRR at 10 kHz, 5 pF | at least 40 dB | 43.66 | 42.07 | 45.56 | psrr |
+| VREF1V0 PSRR at 10 kHz, 5 pF (project row) | at least 40 dB | 43.51 | 41.97 | 45.29 | psrr1v0 |
+| VREF1V0 box TC, 0 to 85 C, mid codes (worst supply, project row) | at most 80 ppm/C | 5.43 | 13.03 | 12.91 | tc1v0 |
+| VREF settled within 0.5 % after PD falls (worse of two wakes) | at most 5 us | 2.38 | 3.50 | 2.17 | wake |
 | READY after PD falls | at most 5 us | 3.925 | 3.925 | 3.925 | wake |
-| VREF at READY against its running DC value | at most 0.5 % | 0.0015 | 0.0511 | 0.0005 | wake |
-| VREF at the end of the wake run against its running DC value (project row, SR-1) | at most 0.5 % | 0.000957 | 0.000871 | 0.000001 | wake |
-| VREF settled within 0.5 % in the second wake, after a short PD (project row, SR-2) | at most 5 us | 2.26 | 2.13 | 2.04 | wake |
-| ALIVE in the short PD between the two wakes (project row, SR-2), mV | -50 to 100 mV | 0.18 | 0.16 | 0.24 | wake |
-| VREF before PRE falls against VDDA/2 (project row precharge_level, RV-5) | at most 5 % | 0.63 | 2.17 | 0.13 | wake |
-| Peak VREF during a wake, before READY (RV-4; printed, no limit) | none | 612.3 mV | 604.6 mV | 660.9 mV | wake |
+| VREF at READY against its running value (worse of two wakes) | at most 0.5 % | 0.0182 | 0.1541 | 0.0182 | wake |
+| VREF1V0 at READY against its running value (project row) | at most 0.5 % | 0.0036 | 0.1286 | 0.0001 | wake |
+| VREF at the end of each wake against its running value (project row, SR-1) | at most 0.5 % | 0.0115 | 0.0155 | 0.0158 | wake |
+| VREF settled within 0.5 % in the second wake, EN1V0 at 0, after a short PD (project row, SR-2) | at most 5 us | 2.38 | 1.96 | 2.17 | wake |
+| ALIVE in the short PD between the two wakes (project row, SR-2), V | -0.05 to 0.1 V | 4.8e-06 | 5.3e-06 | 5.7e-06 | wake |
+| VREF before PRE falls against VDDA/2 (project row precharge_level, RV-5) | at most 5 % | 0.62 | 2.17 | 0.13 | wake |
 | Settled VREF, mid code (row at tt only) | 594 to 606 mV | 596.64 |  |  | wake |
-| Supply current, enabled (VDDA and VDDD; row at tt only) | at most 40 uA | 34.99 |  |  | iq |
-| VDDA current in power-down (row at ff_hot only) | at most 200 nA |  |  | 108.7 | iq |
-| Buffer phase margin, 5 pF, double injection | at least 60 deg | 78.5 | 91.8 | 72.2 | bufloop |
-| Buffer phase margin, buffer config (row buf_phase_margin of crabgap_buf.toml) | at least 60 deg | 78.5 | 91.7 | 72.2 | bufloop (buffer config) |
-| PTAT loop phase margin, double injection | at least 45 deg | 83.0 | 83.1 | 82.6 | coreloop |
-| CTAT loop phase margin, double injection | at least 45 deg | 66.9 | 67.7 | 67.4 | coreloop |
-| CTAT loop phase margin, OTA config (row ota_ctat_loop_phase_margin of crabgap_ota.toml) | at least 45 deg | 66.8 | 67.7 | 67.4 | coreloop (OTA config) |
-| VREF 20 us after PD falls, no clock, supply ramped from 0 V | 552 to 648 mV | 596.6 | 598.9 | 594.8 | startup |
-| VREF 20 us after PD falls, start-up config (row startup_core_startup of crabgap_startup.toml) | 552 to 648 mV | 596.6 | 598.9 | 594.8 | startup (start-up config) |
-| Noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 150 uV rms | 154.34 |  |  | noise |
-| Real-number model against transistors, worst over 0 to 85 C (row model_vs_transistors) | at most 1 mV | 0.0447 | 0.0768 | 0.0325 | model |
-| Real-number model's box TC, 0 to 85 C (project row model_tc_box, RV-8) | at most 80 ppm/C | 3.59 | 18.20 | 8.72 | model |
-| Sequencer bench failures, of 43 checks (Icarus, RTL and model) | none | 0 | | | seq |
-| Sequencer outputs unknown after reset (Icarus) | none | 0 | | | seq |
-| Sequencer flow: violations after routing, 5 % derate | none | 0 | | | flow |
-| Sequencer flow: worst setup and hold slack, slow corner | at least 0 ns | 8.777, 0.418 | | | flow |
-| Sequencer flow: worst setup and hold slack, fast corner | at least 0 ns | 9.478, 0.146 | | | flow |
+| Supply current, EN1V0 at 0 (VDDA and VDDD; row at tt only) | at most 40 uA | 35.00 |  |  | wake |
+| Supply current with both outputs (project row at tt only) | at most 55 uA | 48.21 |  |  | wake |
+| VDDA current in power-down, EN1V0 at 1 (row at ff_hot only) | at most 200 nA |  |  | 136.3 | wake |
+| Sequencer's VDDD current in power-down, CLK running (project row at ff_hot only, RV-17) | at most 1.5 uA |  |  | 0.771 | wake |
+| Buffer phase margin, 5 pF, double injection | at least 60 deg | 78.7 | 92.6 | 72.3 | bufloop |
+| Buffer phase margin, buffer config (row buf_phase_margin of crabgap_buf.toml) | at least 60 deg | 78.7 | 92.3 | 72.3 | bufloop (buffer config) |
+| Second buffer phase margin, 5 pF (project row) | at least 60 deg | 73.1 | 73.2 | 73.0 | bufloop1v0 |
+| Second buffer phase margin, its own configuration (buf1v0_phase_margin) | at least 60 deg | 73.1 | 73.2 | 73.0 | bufloop1v0 (its config) |
+| PTAT loop phase margin, double injection | at least 45 deg | 83.0 | 83.0 | 82.6 | coreloop |
+| CTAT loop phase margin, double injection | at least 45 deg | 66.8 | 67.7 | 67.3 | coreloop |
+| CTAT loop phase margin, OTA config (row ota_ctat_loop_phase_margin of crabgap_ota.toml) | at least 45 deg | 66.8 | 67.7 | 67.3 | coreloop (OTA config) |
+| VREF 20 us after PD falls, no clock, supply ramped from 0 V | 552 to 648 mV | 596.6 | 598.9 | 594.7 | startup |
+| VREF 20 us after PD falls, start-up config (row startup_core_startup of crabgap_startup.toml) | 552 to 648 mV | 596.6 | 598.9 | 594.7 | startup (start-up config) |
+| Noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 150 uV rms | 154.20 |  |  | noise |
+| Real-number model against transistors, worst over 0 to 85 C | at most 1 mV | 0.0821 | 0.0811 | 0.1474 | model |
+| Model's VREF1V0 against transistors, 0 to 85 C (project row) | at most 1 mV | 0.0988 | 0.1273 | 0.0948 | model |
+| Real-number model's box TC, 0 to 85 C (project row model_tc_box, RV-8) | at most 80 ppm/C | 3.60 | 18.20 | 8.72 | model |
+| Sequencer bench failures, of its checks (Icarus, RTL and model) | none | 0 |  |  | seq |
+| Sequencer bench checks | at least 20 | 72 |  |  | seq |
+| Sequencer outputs unknown after reset (Icarus) | none | 0 |  |  | seq |
+| Sequencer flow: violations after routing, 5 % derate | none | 0 |  |  | flow |
+| Sequencer flow: worst setup and hold slack, slow corner | at least 0 ns | 8.687, 0.440 |  |  | flow |
+| Sequencer flow: worst setup and hold slack, fast corner | at least 0 ns | 9.428, 0.153 |  |  | flow |
 
-The wake bench also printed the core's own settling time to 0.2 % (2.50 us, 3.38 us, 2.25 us at tt,
-ss_cold and ff_hot), and the sequencer draws 0.15 uA, 0.84 uA at tt and ff_hot once READY has gated
-its clock (iq, seq_ua). The planted circuit faults were caught as planned:
-ota1_enable_swapped by line_regulation and r1_units_miscounted by the model's own TC row
-model_tc_box, the logic fault alive_drop_holds_count by the sequencer bench, and the layout
+The wake bench also printed the core's own settling time to 0.2 % (2.66, 3.71 and 2.41 us at tt,
+ss_cold and ff_hot), the sequencer's VDDD current after READY (0.152, 0.108 and 0.875 uA) and in power-down
+with the clock running (0.150, 0.107 and 0.771 uA), and VREF1V0's peak during the wake (1162, 998 and 1266 mV;
+the second buffer's large-signal response is still to be mended, RV-16). The planted
+circuit faults were caught as planned: ota1_enable_swapped by line_regulation,
+r1_units_miscounted by the model's own TC row model_tc_box and buf1v0_string_unit_skipped by
+vref1v0_level, the logic fault alive_drop_holds_count by the sequencer bench, and the layout
 fault leg_b_drain_on_va and the netlist fault r2_units_miscounted of crabgap_core.toml by
-LVS. The noise stretch row is 154.34 uV, over its 150 uV goal, and gates nothing
+LVS. The noise stretch row is 154.20 uV, over its 150 uV goal, and gates nothing
 (signoff/pending).
 
-The CTAT loop margin rose from 49.9 to 66.9 deg (RV-10) with a larger compensation capacitor
-on GC, and the npn array's 16 and 128 instances took the standard deviation of the box TC
-over 300 mismatch samples from 19.9 to 13.39 ppm/C (RV-7, `make mc`). The crossings, the
-review cases DR-3, DR-8 and DR-9 and the mismatch runs are tabulated in doc/design_notes.rst,
-Corners outside CI, with what was not run again on the drawn leaves.
-
-### Second output
-
-The table above is that of commit 2b30dc9, before the second output. Commit 544c33e adds it,
-and its clean-clone CI run on six cores (2026-12-26 17:18 to 17:57 UTC) was stopped before its
-wake1v0 bench and fault checks had finished; every other bench of crabgap.toml and all seven
-configurations' DRC, LVS and rows had passed. Its figures for the second output, with EN1V0 at
-1, and for the rows of the specification that the second output moved:
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| VREF1V0 error after the R3 and TRIM1V0 searches, 27 C | at most 0.5 % | 0.1018 | 0.1149 | 0.0944 | trim1v0 |
-| VREF1V0 error after both searches, 30 mismatch samples (worst) | at most 0.5 % | 0.1290 | | | trim1v0 |
-| VREF1V0 box TC, 0 to 85 C, mid codes (worst supply) | at most 80 ppm/C | 5.43 | 13.03 | 12.91 | tc1v0 |
-| VREF1V0 line, 1.14 to 1.32 V, 27 C | at most 3.3 mV | 0.536 | 0.674 | 0.438 | line1v0 |
-| VREF1V0 PSRR at 10 kHz, 5 pF | at least 40 dB | 43.51 | 41.97 | 45.29 | psrr1v0 |
-| Second buffer phase margin, 5 pF, double injection | at least 60 deg | 73.1 | 73.2 | 73.0 | bufloop1v0 |
-| Second buffer phase margin, its own configuration (buf1v0_phase_margin) | at least 60 deg | 73.1 | 73.2 | 73.0 | bufloop1v0 |
-| Model's VREF1V0 against transistors, 0 to 85 C | at most 1 mV | 0.0988 | 0.1273 | 0.0948 | model |
-| VREF1V0 at READY against its running DC value | at most 0.5 % | 0.0042 | 0.1286 | 0.0001 | wake1v0 |
-| Supply current with both outputs (row at tt only) | at most 55 uA | 48.21 | | | wake1v0 |
-| Box TC of VREF, 0 to 85 C (worst supply) | at most 80 ppm/C | 3.26 | 16.33 | 11.69 | tc |
-| PSRR of VREF at 10 kHz | at least 40 dB | 43.66 | 42.07 | 45.56 | psrr |
-| VDDA current in power-down, EN1V0 at 1 (row at ff_hot only) | at most 200 nA | | | 136.0 | iq |
-| Supply current, EN1V0 at 0 (row at tt only) | at most 40 uA | 34.99 | | | iq |
-
-The wake1v0 figures come from ``signoff sim`` runs of wake1v0 on this commit's netlist (2026-12-26 18:44 to 19:06 UTC); the two-core clean-clone CI run of the same commit gave the same at tt and ss_cold, and was still running at ff_hot.  The second buffer loads VTAP with its input pair's gates and takes IB_BUF through a switch,
-but the off NMOS of the switch on its cascode gates leaks from VTAP at ff_hot, which took VREF's box
-TC there from 8.65 to 11.69 ppm/C (design notes, The off buffer carried supply ripple into
-VTAP). EN1V0 cannot reach the analog part while PD is 1, so the power-down current is the same
-with EN1V0 at 0. The other rows of the specification moved by less than their last digit or
-two (wake_settle at ss_cold 3.43 us, ready_valid 0.125 %, noise 154.20 uV).
+The merged wake moved three of VREF's wake figures, since its worse wake now has the second
+output on or follows a wake that had it: wake_settle at ss_cold from 3.43 to 3.50 us and
+ready_valid from 0.0015 to 0.018 % at tt (design notes, One wake transient). The second
+buffer's switch on VTAP still leaks at ff_hot, which keeps VREF's box TC there at 11.69 ppm/C
+against 8.65 before the second output (RV-15). The CTAT loop margin rose from 49.9 to 66.9 deg
+(RV-10) with a larger compensation capacitor on GC, and the npn array's 16 and 128 instances
+took the standard deviation of the box TC over 300 mismatch samples from 19.9 to 13.39 ppm/C
+(RV-7, `make mc`). The crossings, the review cases DR-3, DR-8 and DR-9 and the mismatch runs
+are tabulated in doc/design_notes.rst, Corners outside CI, with what was not run again on the
+drawn leaves.
 
 ## Layout
 
