@@ -1601,6 +1601,12 @@ us, 14 s to 2 us and 17 s to 4 us, and one with three codes 25.5 s to 12 us. An 
 each code after an ``alter`` needed dynamic gmin stepping each time (35 s for three codes),
 and so did a DC sweep over a code index (33 s). The bench keeps its 8 us plateaus.
 
+``make mc-trim MC_JOBS=3`` on the bench of a2c5b26 (2026-12-27 02:57 to 04:54 UTC, the
+mismatch run of the merged search) finished all 300 samples at tt. error_pct: worst 0.2332 %
+(sample 117), mean 0.1204 %, sigma 0.0672 %. error1v0_pct: worst 0.3331 % (sample 163), mean
+0.0684 %, sigma 0.0396 %. Both are inside their rows' 0.4 % and 0.5 %, and the first 30
+samples are CI's (0.2155 % and 0.129 %).
+
 Profile of CI
 ~~~~~~~~~~~~~
 
