@@ -546,7 +546,8 @@ first 30 of the same seeds, and their worst figures are in the results table abo
 The box TC's spread was 19.85 ppm/C on the first array of 8 and 64 npn instances (worst
 122.05 ppm/C). The trim and psrr runs are of commit 10b723e. Two trim samples (149 and 208)
 stopped on "timestep too small" while the core started, before their first plateau, so they
-have no figure (signoff/pending, trim_mismatch_300).
+have no figure. The merged search of both codes finished all 300 samples on 2026-12-27
+(worst 0.2332 % for VREF and 0.3331 % for VREF1V0, design notes).
 
 Crossings
 ---------

@@ -99,8 +99,8 @@ work and has not been made.
        correction, more than the plan's 0.125 % steps could reach (worst 0.418 %), so the
        step is about 0.23 % (design notes, Fine trim range short of the mismatch).
      - rows vref1v0_level and vref1v0_level_mismatch in CI: 0.1018, 0.1149 and 0.0944 % at
-       tt, ss_cold and ff_hot, worst of 30 samples 0.129 %. The 300-sample run is not yet
-       made (signoff/pending, trim_mc_300).
+       tt, ss_cold and ff_hot, worst of 30 samples 0.129 %; ``make mc-trim`` on 300 samples
+       (2026-12-27): worst 0.3331 %, every sample finished.
    * - DR-12
      - The second output's wide PMOS holds 1.32 V at VSG = 0 in power-down and a short one
        leaks 100 to 250 nA at ff, 85 C.
@@ -215,7 +215,8 @@ work and has not been made.
        standard deviation 13.39 ppm/C, mean 18.75, worst 58.83 ppm/C (sample 31), every
        sample with a figure and none over 120 ppm/C. The 300-sample trim run of commit
        10b723e (14:22 UTC) gave 298 figures, worst 0.2304 %, and two samples stopped while
-       the core started (signoff/pending, trim_mismatch_300); CI's 30 trim samples pass.
+       the core started; the run of the merged search on 300 samples (2026-12-27) finished
+       every sample, worst 0.2332 %.
    * - RV-8
      - No fault of CI moved a figure of the model.
      - a required fault missing from CI
