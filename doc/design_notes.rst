@@ -1605,7 +1605,9 @@ and so did a DC sweep over a code index (33 s). The bench keeps its 8 us plateau
 mismatch run of the merged search) finished all 300 samples at tt. error_pct: worst 0.2332 %
 (sample 117), mean 0.1204 %, sigma 0.0672 %. error1v0_pct: worst 0.3331 % (sample 163), mean
 0.0684 %, sigma 0.0396 %. Both are inside their rows' 0.4 % and 0.5 %, and the first 30
-samples are CI's (0.2155 % and 0.129 %).
+samples are CI's (0.2155 % and 0.129 %). Samples 163 and 236 end at fine code 7, the top of
+the fine range: in sample 163 VREF1V0 sits 11 mV low at the nominal code, and the next R3
+code would put VREF 0.42 % off, so the fine range and not the R3 code limits these samples.
 
 Profile of CI
 ~~~~~~~~~~~~~
