@@ -1,4 +1,12 @@
-# R3 code search, then TRIM1V0 search, run by signoff once per corner and sample
+# R3 and TRIM1V0 code search, run by signoff once per corner and sample.
+#
+# Each ngspice run is one operating point of crabgap_analog at one pair of codes, with both
+# outputs on. No switch of either tap tree carries DC current, so the R3 string's taps T0 to
+# T31 and the second buffer's string taps stay where they are whatever the codes, and one
+# operating point predicts VREF and VREF1V0 at every pair: VREF follows VTAP with the main
+# buffer's offset, and VREF1V0 is the second buffer's input point over the chosen tap's share
+# of its string. The search runs the predicted best pair next and stops when a run predicts
+# the pair that it ran. Every printed figure is a run's value, never a prediction.
 
 namespace eval trim {
     variable root [pwd]
@@ -8,32 +16,28 @@ namespace eval trim {
     # R3 code, VREF
     variable target 0.6
     variable codes 32
-    variable first_codes {8 24}
-    variable max_runs 5
-    variable min_slope 1e-3
-    variable max_slope 6e-3
+    variable nominal 16
+    # plausible rise of the R3 string from one tap to the next, V (0.005 R3 at about 5 uA)
+    variable min_step 1e-3
+    variable max_step 6e-3
 
-    # TRIM1V0 code, VREF1V0
+    # TRIM1V0 code, VREF1V0. Code f selects string tap 7 - f (crabgap_buf1v0's tree), so
+    # VREF1V0 rises with the code.
     variable fine_target 1.0
     variable fine_codes 8
     variable fine_nominal 4
-    variable fine_max_runs 5
-    variable fine_step 2.3e-3
+    variable fine_taps {7 6 5 4 3 2 1 0}
+    # plausible rise of VREF1V0 from one fine code to the next, V
     variable fine_min_step 1.0e-3
     variable fine_max_step 4.0e-3
 
-    # run timing, us
-    variable first_us 8
-    variable step_us 8
-    variable edge_us 0.01
+    variable max_runs 4
 
-    # running core and outputs, as a fraction of each target
+    # running core and outputs, as a fraction of each target; a selected tap and the node
+    # that it drives differ by no more than tap_v, since no DC current flows between them
     variable min_supply_ua 5
     variable max_offset 0.2
-    variable settle_v 1e-4
-
-    # measures of each plateau
-    variable kinds {vref early supply vref1v0 early1v0}
+    variable tap_v 1e-4
 }
 
 proc trim::number {text} {
@@ -43,18 +47,15 @@ proc trim::number {text} {
     return [expr {double($text)}]
 }
 
-proc trim::check_code {code} {
-    variable codes
-    if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+proc trim::check_code {code {count 32}} {
+    if {![string is integer -strict $code] || $code < 0 || $code >= $count} {
         error "no such code: '$code'"
     }
     return $code
 }
 
 proc trim::code_bits {code {width 5}} {
-    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $width)} {
-        error "no such code: '$code'"
-    }
+    check_code $code [expr {1 << $width}]
     set bits {}
     for {set i 0} {$i < $width} {incr i} {
         lappend bits [expr {($code >> $i) & 1}]
@@ -72,349 +73,219 @@ proc trim::read_file {path} {
     return $text
 }
 
-# Plateau ends, us. The first plateau also covers the settling from the nodesets.
-proc trim::plateau_ends {count} {
-    variable first_us
-    variable step_us
-    set ends {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend ends [expr {$first_us + $i * $step_us}]
+# Names that a run prints, in the order it prints them
+proc trim::names {} {
+    variable codes
+    variable fine_codes
+    set names {vref vtap vref1v0 tap1v0 supply_ua}
+    for {set i 0} {$i < $codes} {incr i} {
+        lappend names tap_$i
     }
-    return $ends
+    for {set i 0} {$i < $fine_codes} {incr i} {
+        lappend names ftap_$i
+    }
+    return $names
 }
 
-# PWL sources of a code's bits, NAME0 first, one level per plateau
-proc trim::bit_sources {name width codes ends} {
-    variable edge_us
-    set levels [list 0 "\{vddd\}"]
+# DC sources of a code's bits through 1 kOhm, NAME0 first
+proc trim::bit_sources {name width code} {
     set net [string tolower $name]
     set lines {}
-    for {set bit 0} {$bit < $width} {incr bit} {
-        set level [lindex $levels [lindex [code_bits [lindex $codes 0] $width] $bit]]
-        set points [list 0 $level]
-        foreach code [lrange $codes 1 end] end [lrange $ends 0 end-1] {
-            set next [lindex $levels [lindex [code_bits $code $width] $bit]]
-            lappend points ${end}u $level [expr {$end + $edge_us}]u $next
-            set level $next
-        }
-        lappend lines "V$name$bit $net${bit}_drive 0 pwl([join $points])" "R$name$bit $net${bit}_drive $name$bit 1k"
+    set i 0
+    foreach bit [code_bits $code $width] {
+        set level [expr {$bit ? "\{vddd\}" : 0}]
+        lappend lines "V$name$i $net${i}_drive 0 $level" "R$name$i $net${i}_drive $name$i 1k"
+        incr i
     }
     return $lines
 }
 
-# R3 codes one per plateau, TRIM1V0 at its nominal code
-proc trim::code_deck {codes header netlist analog {leaves {}}} {
-    variable fine_nominal
-    set fines [lrepeat [llength $codes] $fine_nominal]
-    return [plateau_deck "R3 code search, codes $codes" $codes $codes $fines $header $netlist $analog $leaves]
-}
+# One operating point of crabgap_analog at R3 code CODE and TRIM1V0 code FINE, both outputs on
+proc trim::op_deck {code fine header netlist analog {leaves {}}} {
+    variable codes
+    variable fine_codes
+    check_code $code $codes
+    check_code $fine $fine_codes
 
-# One R3 code, TRIM1V0 codes one per plateau
-proc trim::fine_deck {code fines header netlist analog {leaves {}}} {
-    return [plateau_deck "TRIM1V0 search at code $code, fine codes $fines" \
-        $fines [lrepeat [llength $fines] $code] $fines $header $netlist $analog $leaves]
-}
-
-# One plateau per label, with the R3 and TRIM1V0 codes from lists of the same length.
-# Both outputs run and are measured.
-proc trim::plateau_deck {title labels codes fines header netlist analog {leaves {}}} {
-    if {![llength $codes]} {
-        error "no codes to simulate"
-    }
-    if {[llength $labels] != [llength $codes] || [llength $fines] != [llength $codes]} {
-        error "one label, R3 code and TRIM1V0 code needed for each plateau"
-    }
-    foreach code $codes fine $fines {
-        check_code $code
-        code_bits $fine 3
-    }
-    set ends [plateau_ends [llength $codes]]
-    set stop [lindex $ends end]
-
-    set lines [list $title ".include $header" ".include $netlist"]
+    set lines [list "R3 and TRIM1V0 search: operating point at code $code, fine code $fine" \
+        ".include $header" ".include $netlist"]
     foreach leaf $leaves {
         lappend lines ".include $leaf"
     }
     lappend lines ".include $analog"
     lappend lines "* the search is defined at 27 C whatever the corner's temperature" ".temp 27"
-    lappend lines ".option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 vntol=1e-7"
+    # KLU gave the same operating point to 10 nV, 20% sooner than the default solver
+    lappend lines ".option klu reltol=1e-4 abstol=1e-11 rshunt=1e12 vntol=1e-7"
 
-    # Powered and enabled from the start, so the run begins at the running operating point.
-    # A start-up before the first plateau stopped some mismatch samples on "timestep too
-    # small" at an npn, with every step limit down to 10 ns (doc/design_notes.rst); the
-    # start-up is the startup and wake benches' part.
+    # the controls as the sequencer holds them after READY, with EN1V0 at 1
     lappend lines "VSUPPLY VDDA 0 {vdd}"
     lappend lines "VEN en_drive 0 {vddd}" "REN en_drive EN_IN 1k"
     lappend lines "VKICK kick_drive 0 0" "RKICK kick_drive KICK_IN 1k"
     lappend lines "VPRE pre_drive 0 0" "RPRE pre_drive PRE_IN 1k"
     lappend lines "VEN1V0 en1v0_drive 0 {vddd}" "REN1V0 en1v0_drive EN1V0_IN 1k"
+    lappend lines {*}[bit_sources TRIM 5 $code] {*}[bit_sources F 3 $fine]
     lappend lines ".nodeset v(xanalog.GP)={vdd-0.49} v(xanalog.GC)={vdd-0.49} v(xanalog.GCZ)={vdd-0.49} v(xanalog.GCAS)={vdd-0.63}" \
         ".nodeset v(xanalog.VA)=0.65 v(xanalog.VB)=0.65 v(xanalog.VC)=0.65 v(xanalog.T31)=0.64 v(VREF)=0.6 v(xanalog.VTAP)=0.6" \
         ".nodeset v(VREF1V0)=1.0 v(xanalog.TAP1V0)=0.6"
 
-    # code bits, one plateau per code
-    lappend lines {*}[bit_sources TRIM 5 $codes $ends] {*}[bit_sources F 3 $fines $ends]
-
     lappend lines "XANALOG VDDA 0 EN_IN KICK_IN PRE_IN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF ALIVE" \
         "+ EN1V0_IN F0 F1 F2 VREF1V0 crabgap_analog"
     lappend lines "CLOAD VREF 0 5p" "CLOAD1V0 VREF1V0 0 5p" "CALIVE ALIVE 0 5f"
-    lappend lines ".tran 10n ${stop}u 0 50n"
 
-    # last microsecond of each plateau, and one 2 us earlier for settling
-    foreach label $labels end $ends {
-        set last "from=[expr {$end - 1}]u to=${end}u"
-        set early "from=[expr {$end - 3}]u to=[expr {$end - 2}]u"
-        lappend lines ".meas tran vref_$label avg v(VREF) $last"
-        lappend lines ".meas tran early_$label avg v(VREF) $early"
-        lappend lines ".meas tran supply_$label avg i(VSUPPLY) $last"
-        lappend lines ".meas tran vref1v0_$label avg v(VREF1V0) $last"
-        lappend lines ".meas tran early1v0_$label avg v(VREF1V0) $early"
+    # print keeps ten digits where echo keeps six
+    lappend lines ".control" "op" \
+        "let vref = v(VREF)" "let vtap = v(xanalog.VTAP)" \
+        "let vref1v0 = v(VREF1V0)" "let tap1v0 = v(xanalog.TAP1V0)" \
+        "let supply_ua = -1e6*i(VSUPPLY)"
+    for {set i 0} {$i < $codes} {incr i} {
+        lappend lines "let tap_$i = v(xanalog.T$i)"
     }
-    lappend lines ".end"
+    for {set i 0} {$i < $fine_codes} {incr i} {
+        lappend lines "let ftap_$i = v(xanalog.xbuf1v0.T$i)"
+    }
+    set printed [names]
+    while {[llength $printed]} {
+        lappend lines "print [join [lrange $printed 0 7]]"
+        set printed [lrange $printed 8 end]
+    }
+    lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# One log line per measure, "name = value from= t1 to= t2" as ngspice prints it.
-# Every measure asked for must be there once, as a plain number over a real window.
-proc trim::parse_log {text codes} {
-    variable kinds
+# Every name once, as "name = number". A line that reports an ngspice error stops the
+# search, and so does a name that is missing or printed twice.
+proc trim::parse_log {text} {
+    set wanted [names]
     set found [dict create]
-    set wanted "^\\s*([join $kinds |])_\[0-9\]+\\s*="
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted} $line]} {
+        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|no such vector} $line]} {
             error "ngspice: [string trim $line]"
         }
-        if {![regexp $wanted $line]} {
+        if {![regexp {^\s*(\w+)\s*=} $line -> name] || $name ni $wanted} {
             continue
         }
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$} $line -> name value from to]} {
+        if {![regexp {^\s*\w+\s*=\s*(\S+)\s*$} $line -> value]} {
             error "unparsed line: '[string trim $line]'"
         }
-        if {[number $from] >= [number $to]} {
-            error "measure $name has an empty window"
-        }
         if {[dict exists $found $name]} {
-            error "measure $name printed twice"
+            error "$name printed twice"
         }
         dict set found $name [number $value]
     }
-    if {![llength $codes]} {
-        error "no codes to read"
-    }
-    set table [dict create]
-    foreach code $codes {
-        check_code $code
-        foreach kind $kinds {
-            if {![dict exists $found ${kind}_$code]} {
-                error "measure ${kind}_$code missing"
-            }
-            dict set table $code $kind [dict get $found ${kind}_$code]
+    foreach name $wanted {
+        if {![dict exists $found $name]} {
+            error "$name missing"
         }
     }
-    return $table
+    return $found
 }
 
-# The supply measure is the current into VSUPPLY, negative while it feeds the macro.
-proc trim::supply_ua {entry} {
-    return [expr {-1e6 * [dict get $entry supply]}]
+proc trim::tap {entry code} {
+    return [dict get $entry tap_$code]
 }
 
-# label names the table's keys in the messages
-proc trim::check_running {table {label code}} {
-    variable target
-    variable fine_target
-    variable min_supply_ua
-    variable max_offset
-    variable settle_v
-    if {![dict size $table]} {
-        error "no codes measured"
-    }
-    dict for {key entry} $table {
-        set supply [supply_ua $entry]
-        set vref [dict get $entry vref]
-        set vout [dict get $entry vref1v0]
-        if {$supply < $min_supply_ua} {
-            error "core not running at $label $key: VDDA current [format %.3g $supply] uA"
-        }
-        if {abs($vref - $target) > $max_offset * $target} {
-            error "core not running at $label $key: VREF [format %.1f [expr {1e3 * $vref}]] mV"
-        }
-        if {abs($vref - [dict get $entry early]) > $settle_v} {
-            error "VREF not settled at $label $key"
-        }
-        if {abs($vout - $fine_target) > $max_offset * $fine_target} {
-            error "VREF1V0 not running at $label $key: [format %.1f [expr {1e3 * $vout}]] mV"
-        }
-        if {abs($vout - [dict get $entry early1v0]) > $settle_v} {
-            error "VREF1V0 not settled at $label $key"
-        }
-    }
+proc trim::fine_tap {entry fine} {
+    variable fine_taps
+    return [dict get $entry ftap_[lindex $fine_taps $fine]]
 }
 
-# Every pair of neighbouring fine codes measured must differ by a plausible step.
-proc trim::check_steps {table} {
-    variable fine_min_step
-    variable fine_max_step
-    set pairs 0
-    foreach fine [lsort -integer [dict keys $table]] {
-        if {![dict exists $table [expr {$fine + 1}]]} {
-            continue
-        }
-        incr pairs
-        set step [expr {[dict get $table [expr {$fine + 1}] vref1v0] - [dict get $table $fine vref1v0]}]
-        if {$step < $fine_min_step || $step > $fine_max_step} {
-            error "VREF1V0 moves [format %.3g [expr {1e3 * $step}]] mV from fine code $fine to\
-                [expr {$fine + 1}], outside [expr {1e3 * $fine_min_step}] to [expr {1e3 * $fine_max_step}]"
-        }
-    }
-    if {!$pairs} {
-        error "no neighbouring fine codes measured"
-    }
-}
-
-# What a search aims at: the figure in each table entry, its target, the number of
-# codes, the plausible rise per code in V and the runs allowed in all. An axis may also
-# name a check, which walk runs on the whole table after each run.
-proc trim::r3_axis {} {
-    variable target
+# VREF at each R3 code, from one run: the main buffer's offset stays, VTAP moves to the tap
+proc trim::predict_vref {entry} {
     variable codes
-    variable min_slope
-    variable max_slope
-    variable max_runs
-    return [dict create key vref target $target codes $codes \
-        min_slope $min_slope max_slope $max_slope max_runs $max_runs]
+    set offset [expr {[dict get $entry vref] - [dict get $entry vtap]}]
+    set result {}
+    for {set c 0} {$c < $codes} {incr c} {
+        lappend result [expr {[tap $entry $c] + $offset}]
+    }
+    return $result
 }
 
-proc trim::fine_axis {} {
-    variable fine_target
+# VREF1V0 at R3 code CODE and each fine code, from one run: the second buffer's input point
+# moves with VTAP, and the output is that point over the fine tap's share of the string
+proc trim::predict_vref1v0 {entry code} {
     variable fine_codes
-    variable fine_min_step
-    variable fine_max_step
-    variable fine_max_runs
-    return [dict create key vref1v0 target $fine_target codes $fine_codes \
-        min_slope $fine_min_step max_slope $fine_max_step max_runs $fine_max_runs check trim::check_steps]
+    set point [expr {[dict get $entry tap1v0] + [tap $entry $code] - [dict get $entry vtap]}]
+    set result {}
+    for {set f 0} {$f < $fine_codes} {incr f} {
+        lappend result [expr {$point * [dict get $entry vref1v0] / [fine_tap $entry $f]}]
+    }
+    return $result
 }
 
-# Least-squares line through the measured codes, solved for the target.
-proc trim::predict {table {axis {}}} {
-    if {$axis eq {}} {
-        set axis [r3_axis]
+# Index of the value nearest the target. A tie goes to the lower index.
+proc trim::nearest {values target} {
+    if {![llength $values]} {
+        error "no values"
     }
-    dict with axis {}
-    if {[dict size $table] < 2} {
-        error "need two codes to predict, got [dict size $table]"
-    }
-    set n 0
-    set sx 0.0
-    set sy 0.0
-    dict for {code entry} $table {
-        incr n
-        set sx [expr {$sx + $code}]
-        set sy [expr {$sy + [dict get $entry $key]}]
-    }
-    set mx [expr {$sx / $n}]
-    set my [expr {$sy / $n}]
-    set sxx 0.0
-    set sxy 0.0
-    dict for {code entry} $table {
-        set sxx [expr {$sxx + ($code - $mx) ** 2}]
-        set sxy [expr {$sxy + ($code - $mx) * ([dict get $entry $key] - $my)}]
-    }
-    if {$sxx == 0} {
-        error "need two different codes to predict"
-    }
-    set slope [expr {$sxy / $sxx}]
-    if {$slope < $min_slope || $slope > $max_slope} {
-        error "[string toupper $key] moves [format %.3g [expr {1e3 * $slope}]] mV per code,\
-            outside [expr {1e3 * $min_slope}] to [expr {1e3 * $max_slope}]"
-    }
-    set code [expr {round($mx + ($target - $my) / $slope)}]
-    return [expr {min(max($code, 0), $codes - 1)}]
-}
-
-# Nearest to the target. A tie goes to the lower code.
-proc trim::nearest {table {axis {}}} {
-    if {$axis eq {}} {
-        set axis [r3_axis]
-    }
-    if {![dict size $table]} {
-        error "no codes measured"
-    }
-    set best {}
-    foreach code [lsort -integer [dict keys $table]] {
-        set distance [expr {abs([dict get $table $code [dict get $axis key]] - [dict get $axis target])}]
-        if {$best eq {} || $distance < $best_distance} {
-            set best $code
+    set best 0
+    set best_distance [expr {abs([lindex $values 0] - $target)}]
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set distance [expr {abs([lindex $values $i] - $target)}]
+        if {$distance < $best_distance} {
+            set best $i
             set best_distance $distance
         }
     }
     return $best
 }
 
-# Codes from the list that are in range and not measured yet
-proc trim::unmeasured {table candidates {axis {}}} {
-    if {$axis eq {}} {
-        set axis [r3_axis]
-    }
-    set result {}
-    foreach code $candidates {
-        if {$code >= 0 && $code < [dict get $axis codes] && ![dict exists $table $code] && $code ni $result} {
-            lappend result $code
-        }
-    }
-    return $result
-}
-
-# Two codes give a guess, then the guess and its neighbours are measured. While the
-# best code so far has an unmeasured neighbour, that neighbour is measured too.
-# measure takes a list of codes and a run index, and returns their table.
-proc trim::search {measure} {
-    variable first_codes
-    set table [{*}$measure $first_codes 0]
-    return [walk $measure $table [predict $table]]
-}
-
-# Fine code expected to bring VREF1V0 nearest the target, from its value at the nominal code
-proc trim::fine_guess {vout} {
+# The pair of codes that a run predicts nearest both targets: the R3 code for VREF, then
+# the fine code for VREF1V0 at that R3 code
+proc trim::choose {entry} {
+    variable target
     variable fine_target
+    set code [nearest [predict_vref $entry] $target]
+    set fine [nearest [predict_vref1v0 $entry $code] $fine_target]
+    return [list $code $fine]
+}
+
+# A run is read only with the core running, both selected taps on the nodes that they
+# drive, and plausible steps along both strings.
+proc trim::check_run {entry code fine} {
+    variable target
+    variable fine_target
+    variable min_supply_ua
+    variable max_offset
+    variable tap_v
+    variable codes
+    variable min_step
+    variable max_step
     variable fine_codes
-    variable fine_nominal
-    variable fine_step
-    set fine [expr {$fine_nominal + round(($fine_target - $vout) / $fine_step)}]
-    return [expr {min(max($fine, 0), $fine_codes - 1)}]
-}
-
-# The R3 search's entry of the chosen code is the fine table's nominal code, and its
-# run counts as the first. From there a guess with the nominal step, then the walk as for
-# R3. measure takes fine codes and a run index.
-proc trim::fine_search {measure entry} {
-    variable fine_nominal
-    set table [dict create $fine_nominal $entry]
-    return [walk $measure $table [fine_guess [dict get $entry vref1v0]] [fine_axis]]
-}
-
-# The table's runs count as the first, so the next is run 1.
-proc trim::walk {measure table guess {axis {}}} {
-    if {$axis eq {}} {
-        set axis [r3_axis]
+    variable fine_min_step
+    variable fine_max_step
+    set label "code $code, fine code $fine"
+    set supply [dict get $entry supply_ua]
+    set vref [dict get $entry vref]
+    set vout [dict get $entry vref1v0]
+    if {$supply < $min_supply_ua} {
+        error "core not running at $label: VDDA current [format %.3g $supply] uA"
     }
-    set todo [unmeasured $table [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] $axis]
-    for {set run 1} {1} {incr run} {
-        if {![llength $todo]} {
-            set best [nearest $table $axis]
-            set todo [unmeasured $table [list [expr {$best - 1}] [expr {$best + 1}]] $axis]
-            if {![llength $todo]} {
-                return $table
-            }
+    if {abs($vref - $target) > $max_offset * $target} {
+        error "core not running at $label: VREF [format %.1f [expr {1e3 * $vref}]] mV"
+    }
+    if {abs($vout - $fine_target) > $max_offset * $fine_target} {
+        error "VREF1V0 not running at $label: [format %.1f [expr {1e3 * $vout}]] mV"
+    }
+    if {abs([dict get $entry vtap] - [tap $entry $code]) > $tap_v} {
+        error "VTAP is not on tap T$code at $label"
+    }
+    if {abs([dict get $entry tap1v0] - [fine_tap $entry $fine]) > $tap_v} {
+        error "TAP1V0 is not on the tap of fine code $fine at $label"
+    }
+    for {set c 1} {$c < $codes} {incr c} {
+        set step [expr {[tap $entry $c] - [tap $entry [expr {$c - 1}]]}]
+        if {$step < $min_step || $step > $max_step} {
+            error "the R3 string rises [format %.3g [expr {1e3 * $step}]] mV from T[expr {$c - 1}] to T$c\
+                at $label, outside [expr {1e3 * $min_step}] to [expr {1e3 * $max_step}]"
         }
-        if {$run >= [dict get $axis max_runs]} {
-            error "best code still moving after $run runs"
+    }
+    set outs [predict_vref1v0 $entry $code]
+    for {set f 1} {$f < $fine_codes} {incr f} {
+        set step [expr {[lindex $outs $f] - [lindex $outs [expr {$f - 1}]]}]
+        if {$step < $fine_min_step || $step > $fine_max_step} {
+            error "VREF1V0 moves [format %.3g [expr {1e3 * $step}]] mV from fine code [expr {$f - 1}] to $f\
+                at $label, outside [expr {1e3 * $fine_min_step}] to [expr {1e3 * $fine_max_step}]"
         }
-        set table [dict merge $table [{*}$measure $todo $run]]
-        if {[dict exists $axis check]} {
-            {*}[dict get $axis check] $table
-        }
-        set todo {}
     }
 }
 
@@ -425,21 +296,58 @@ proc trim::error_pct {value {target {}}} {
     return [expr {100.0 * abs($value - $target) / $target}]
 }
 
+# From the nominal pair, each run's predicted pair is run next, until a run predicts its
+# own pair. If two runs predict each other's pair (the target within a prediction's error
+# of a half step), the one of the two nearer the targets, as run, is taken. measure takes
+# an R3 code, a fine code and a run index, and returns the run's entry. Returns the codes
+# and the entry of the run taken.
+proc trim::search {measure} {
+    variable nominal
+    variable fine_nominal
+    variable max_runs
+    variable target
+    variable fine_target
+    set code $nominal
+    set fine $fine_nominal
+    set done [dict create]
+    for {set run 0} {$run < $max_runs} {incr run} {
+        set entry [{*}$measure $code $fine $run]
+        check_run $entry $code $fine
+        dict set done [list $code $fine] $entry
+        set next [choose $entry]
+        if {$next eq [list $code $fine]} {
+            return [list $code $fine $entry]
+        }
+        if {[dict exists $done $next]} {
+            set pairs [list [list $code $fine] $next]
+            set errors {}
+            foreach pair $pairs {
+                set other [dict get $done $pair]
+                lappend errors [expr {abs([dict get $other vref] - $target) \
+                    + 1e-6 * abs([dict get $other vref1v0] - $fine_target)}]
+            }
+            set pair [lindex $pairs [nearest $errors 0]]
+            return [list {*}$pair [dict get $done $pair]]
+        }
+        lassign $next code fine
+    }
+    error "best codes still moving after $max_runs runs"
+}
+
 # Writes the deck as NAME.sp in the run folder, runs ngspice on it and reads NAME.log.
 # Every run is a separate ngspice call on the same netlist and seed, so it draws the
 # same mismatch sample.
-proc trim::run {name text codes} {
+proc trim::run {name text} {
     global env
     set deck [file join $env(SIGNOFF_DIR) $name.sp]
     set log [file join $env(SIGNOFF_DIR) $name.log]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-
     if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ngspice failed on codes $codes, see $log: $message"
+        error "ngspice failed on $name, see $log: $message"
     }
-    return [parse_log [read_file $log] $codes]
+    return [parse_log [read_file $log]]
 }
 
 # Leaves outside the configuration, as absolute paths, then the level above
@@ -454,26 +362,12 @@ proc trim::includes {} {
     return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root circuit crabgap_analog.spice] $paths]
 }
 
-proc trim::report {label table} {
-    dict for {key entry} $table {
-        puts [format "%s %2d: VREF %.3f mV, VREF1V0 %.3f mV, VDDA %.2f uA" $label $key \
-            [expr {1e3 * [dict get $entry vref]}] [expr {1e3 * [dict get $entry vref1v0]}] \
-            [supply_ua $entry]]
-    }
-}
-
-proc trim::simulate_codes {codes index} {
-    set table [run trim_code_$index [code_deck $codes {*}[includes]] $codes]
-    report code $table
-    check_running $table
-    return $table
-}
-
-proc trim::simulate_fine {code fines index} {
-    set table [run trim_fine_$index [fine_deck $code $fines {*}[includes]] $fines]
-    report "code $code, fine" $table
-    check_running $table "code $code, fine code"
-    return $table
+proc trim::simulate {code fine index} {
+    set entry [run trim_op_$index [op_deck $code $fine {*}[includes]]]
+    puts [format "run %d, code %2d, fine code %d: VREF %.3f mV, VREF1V0 %.3f mV, VDDA %.2f uA" \
+        $index $code $fine [expr {1e3 * [dict get $entry vref]}] \
+        [expr {1e3 * [dict get $entry vref1v0]}] [dict get $entry supply_ua]]
+    return $entry
 }
 
 proc trim::setup {args} {
@@ -491,21 +385,18 @@ proc trim::setup {args} {
     cd $env(SIGNOFF_DIR)
 }
 
-# Both searches, returning the figures as names and values. Nothing is printed as a figure
-# before both have ended, so a failed run leaves none.
-proc trim::search_both {measure_codes measure_fine} {
+# The search's figures as names and values. Nothing is printed as a figure before the
+# search has ended, so a failed run leaves none.
+proc trim::figures {measure} {
     variable fine_target
-    set table [search $measure_codes]
-    set code [nearest $table]
-    set entry [dict get $table $code]
-    set fine_table [fine_search [list {*}$measure_fine $code] $entry]
-    set fine [nearest $fine_table [fine_axis]]
-    set vout [dict get $fine_table $fine vref1v0]
+    lassign [search $measure] code fine entry
+    set vref [dict get $entry vref]
+    set vout [dict get $entry vref1v0]
     return [list \
-        error_pct [format %.4f [error_pct [dict get $entry vref]]] \
+        error_pct [format %.4f [error_pct $vref]] \
         code $code \
-        vref_mv [format %.3f [expr {1e3 * [dict get $entry vref]}]] \
-        core_ua [format %.3f [supply_ua $entry]] \
+        vref_mv [format %.3f [expr {1e3 * $vref}]] \
+        core_ua [format %.3f [dict get $entry supply_ua]] \
         error1v0_pct [format %.4f [error_pct $vout $fine_target]] \
         fine_code $fine \
         vref1v0_mv [format %.3f [expr {1e3 * $vout}]]]
@@ -513,7 +404,7 @@ proc trim::search_both {measure_codes measure_fine} {
 
 proc trim::main {args} {
     setup {*}$args
-    foreach {name value} [search_both trim::simulate_codes trim::simulate_fine] {
+    foreach {name value} [figures trim::simulate] {
         puts "$name = $value"
     }
 }
