@@ -1609,6 +1609,49 @@ samples are CI's (0.2155 % and 0.129 %). Samples 163 and 236 end at fine code 7,
 the fine range: in sample 163 VREF1V0 sits 11 mV low at the nominal code, and the next R3
 code would put VREF 0.42 % off, so the fine range and not the R3 code limits these samples.
 
+Trim search from operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Neither tap tree carries DC current, so the R3 string's taps T0 to T31 and the second
+buffer's string taps stay where they are whatever the two codes, and one operating point of
+crabgap_analog at one pair of codes predicts both outputs at every pair: VREF is the chosen
+tap plus the main buffer's offset (VREF - VTAP), and VREF1V0 is the second buffer's input
+point (TAP1V0, moved with VTAP to the chosen tap) over the fine tap's share of its string.
+bench/trim.tcl now runs an ``op`` at code 16 and fine code 4, then at the pair that it
+predicts, and stops when a run predicts its own pair; the figures are always a run's values,
+never a prediction. At tt the run at code 16 predicted VREF at code 17 as 599.40614 mV, and
+the run there gave 599.40609 mV. Each run also checks that VTAP and TAP1V0 sit on the taps
+of its codes, and that both strings rise by plausible steps, so a tap tree that picks the
+wrong tap stops the search instead of steering it.
+
+Both benches were run on this machine on 2026-12-27 (``signoff sim -j 7 --out DIR
+signoff/crabgap.toml trim --samples 30``, the transient search on a clean clone of e397ceb,
+the new one on 087e762): every one of the 33 searches (three corners and 30 samples) chose
+the same R3 code and the same fine code. error_pct and error1v0_pct came out the same to the
+printed digit in 32 searches, and error_pct of sample 25 (the worst sample) went from 0.2155
+to 0.2156 %, which is the transient's last microsecond against the operating point; vref_mv
+moved by 1 uV in samples 8 and 29. core_ua, which no row reads, moved by up to 0.05 uA in the
+samples and not at the corners. Each search needs two ``op`` runs (one where code 16 and
+fine code 4 are already best) of 3 to 4 s each, against three transient runs of about 25
+s in all at tt nominal; the 33 searches took 5.8 CPU-minutes in all, extraction included,
+against 18.1 for the transient searches. KLU gave the same operating point to 10 nV, 20 %
+sooner than the default solver, so the decks name it. The earlier finding that an ``op``
+after each ``alter`` needed gmin stepping still holds, but the search now needs no ``op``
+for each code it considers.
+
+``make mc-trim MC_JOBS=6`` on 087e762 (2026-12-27 06:10 to 06:17 UTC) finished all 300
+samples at tt with the same summary as the transient search's run of a2c5b26: error_pct worst
+0.2332 % (sample 117), mean 0.1204 %, sigma 0.0672 %; error1v0_pct worst 0.3331 % (sample
+163), mean 0.0684 %, sigma 0.0396 %.
+
+Fewer temperature points were tried for tc and not kept. With ``dc temp 0 85 8.5`` (11
+points) in place of 5 C steps (18 points), the 40 tc runs (``signoff sim -j 7 --out DIR
+signoff/crabgap.toml tc --samples 30``, 2026-12-27 06:18 UTC, on 087e762 and on a copy with
+the coarser sweep) took 4.2 CPU-minutes in place of 5.3, but the figures moved past their
+last digit: tc_box at ss_cold went from 16.3252 to 16.7992 ppm/C, the worst sample (9) from
+42.543 to 43.035 ppm/C, and tc_box_typical_stretch from 2.62083 to 2.32852 ppm/C, since the
+box's ends and peak fall between the coarser points. tc keeps its 18 points.
+
 Profile of CI
 ~~~~~~~~~~~~~
 
