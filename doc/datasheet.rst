@@ -119,15 +119,15 @@ peak is in the results table), so a load on VREF1V0 should wait for READY.
 Results
 -------
 
-Every figure below comes from one CI run, ``.ci/run`` on a clean clone of commit a2c5b26
-(2026-12-27, pinned to two cores), in which ``signoff run`` judged each row and ended SIGNOFF
+Every figure below comes from one CI run, ``.ci/run`` on a clean clone of commit c8ecb63
+(2026-12-27, pinned to two cores of an otherwise idle machine), in which ``signoff run`` judged each row and ended SIGNOFF
 PASS on every configuration. All analog leaves and the second buffer are drawn and simulated
 as extracted: the core as the project's netlist of ``make pex``, the others as signoff
 extracts them. The wake and start-up benches also run the sequencer as the kit's std-cell
 transistors; signoff's tables label the start-up rows "schematic" and the others
 "configured". The wake bench wakes the macro first with EN1V0 at 1 and then, after a short
 power-down, with EN1V0 at 0, and VREF's wake rows are the worse of the two. The trim bench
-finds the R3 code with both outputs on, then TRIM1V0. The rows of a leaf's own configuration
+searches both codes with both outputs on, from operating points of crabgap_analog. The rows of a leaf's own configuration
 simulate that leaf extracted and the others as the deck includes them. A limit marked with
 one corner is judged there alone, and "not run" means that the row's bench does not run at
 that corner.
@@ -174,7 +174,7 @@ that corner.
      - trim (trim config)
    * - Error after the R3 code search, 30 mismatch samples (worst)
      - at most 0.4 %
-     - 0.2155 (sample 25)
+     - 0.2156 (sample 25)
      - not run
      - not run
      - trim
@@ -546,8 +546,10 @@ first 30 of the same seeds, and their worst figures are in the results table abo
 The box TC's spread was 19.85 ppm/C on the first array of 8 and 64 npn instances (worst
 122.05 ppm/C). The trim and psrr runs are of commit 10b723e. Two trim samples (149 and 208)
 stopped on "timestep too small" while the core started, before their first plateau, so they
-have no figure. The merged search of both codes finished all 300 samples on 2026-12-27
-(worst 0.2332 % for VREF and 0.3331 % for VREF1V0, design notes).
+have no figure. The search of both codes from operating points (commit 087e762) finished all
+300 samples on 2026-12-27, with worst 0.2332 % for VREF (sample 117) and 0.3331 % for VREF1V0
+(sample 163), as the transient search of a2c5b26 had (design notes, Trim search from operating
+points).
 
 Crossings
 ---------

@@ -1796,7 +1796,7 @@ minutes of wall time, ending ``283 passed, 0 failed`` with SIGNOFF PASS on all s
 configurations. "fault reruns" are the runs of the [[fault]] checks, whose configuration is
 not named in their run folder. The CI budget asks for 120 CPU-minutes and 65 minutes on two
 cores, so CI is still about 48 CPU-minutes over, and that before the assembled macro and the
-variant (signoff/pending, ci_budget).
+variant (then listed in signoff/pending as ci_budget).
 
 The wake costs about 19 CPU-minutes a corner (19.4 at ss_cold), about the same on two pinned
 cores as on the loaded eight, against 31 to 32 for the wake alone on d1cefaa, and takes a
@@ -1806,3 +1806,192 @@ samples most of it. Together with tc (40 runs, 16 CPU-minutes) these three bench
 of the total, so the next levers belong there: fewer ngspice runs a search (each run's first
 microseconds and each code change dominate, see One search for both trim codes), a wake whose
 quiet stretches cost less than the clock edges of the running CLK, and tc's 30 samples.
+
+Profile of CI on an idle machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trim search from operating points in place, ``.ci/run`` was profiled again on a
+clean clone of c8ecb63 with an empty HOME, pinned to two cores under
+``../shared/tools/cpu-profile OUT taskset -c 0,1 bash .ci/run``, with nothing else running on
+the machine (2026-12-27 06:33 to 06:59 UTC). It ended ``266 passed, 0 failed`` with SIGNOFF
+PASS on all seven configurations, in 26.3 minutes of wall time and 50.1 CPU-minutes (user and
+system time of the whole command), 46.5 of them in ngspice. A clean clone of the same commit
+run on all eight cores just before, also alone on the machine, ended the same way in 11.8
+minutes and 53.0 CPU-minutes (2026-12-27 06:19 to 06:31 UTC). The table sets this profile
+beside the two-core one of a2c5b26 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11
+
+   * - Configuration and bench
+     - Runs, a2c5b26
+     - CPU-min, a2c5b26
+     - Runs, c8ecb63
+     - CPU-min, c8ecb63
+     - Worst run, c8ecb63
+   * - crabgap wake
+     - 6
+     - 56.7
+     - 6
+     - 21.7
+     - 7.6
+   * - crabgap trim
+     - 101
+     - 39.3
+     - 63
+     - 3.3
+     - 0.1
+   * - crabgap tc
+     - 40
+     - 15.8
+     - 40
+     - 5.2
+     - 0.3
+   * - crabgap model
+     - 18
+     - 5.3
+     - 18
+     - 2.0
+     - 0.3
+   * - crabgap startup
+     - 3
+     - 5.1
+     - 3
+     - 2.5
+     - 0.9
+   * - fault reruns, model
+     - 18
+     - 4.8
+     - 18
+     - 2.0
+     - 0.2
+   * - crabgap_trim trim
+     - 9
+     - 4.0
+     - 5
+     - 0.3
+     - 0.1
+   * - crabgap tc1v0
+     - 9
+     - 3.2
+     - 9
+     - 1.2
+     - 0.2
+   * - crabgap_core tc
+     - 9
+     - 3.1
+     - 9
+     - 1.1
+     - 0.2
+   * - crabgap_startup startup
+     - 3
+     - 3.0
+     - 3
+     - 1.1
+     - 0.4
+   * - fault reruns, trim
+     - 9
+     - 2.7
+     - 6
+     - 0.3
+     - 0.1
+   * - crabgap_ota coreloop
+     - 3
+     - 2.5
+     - 3
+     - 0.9
+     - 0.4
+   * - crabgap coreloop
+     - 3
+     - 2.3
+     - 3
+     - 1.0
+     - 0.4
+   * - crabgap_buf1v0 bufloop1v0
+     - 3
+     - 1.8
+     - 3
+     - 0.6
+     - 0.3
+   * - crabgap bufloop1v0
+     - 3
+     - 1.7
+     - 3
+     - 0.7
+     - 0.3
+   * - crabgap_buf bufloop
+     - 3
+     - 1.6
+     - 3
+     - 0.6
+     - 0.2
+   * - crabgap bufloop
+     - 3
+     - 1.4
+     - 3
+     - 0.6
+     - 0.2
+   * - crabgap psrr1v0
+     - 3
+     - 1.0
+     - 3
+     - 0.3
+     - 0.1
+   * - crabgap psrr
+     - 3
+     - 0.8
+     - 3
+     - 0.3
+     - 0.1
+   * - crabgap line1v0
+     - 3
+     - 0.5
+     - 3
+     - 0.2
+     - 0.1
+   * - crabgap line
+     - 3
+     - 0.4
+     - 3
+     - 0.2
+     - 0.1
+   * - fault reruns, line
+     - 3
+     - 0.4
+     - 3
+     - 0.1
+     - 0.1
+   * - crabgap noise
+     - 1
+     - 0.2
+     - 1
+     - 0.1
+     - 0.1
+   * - ngspice in all
+     - 259
+     - 157.7
+     - 214
+     - 46.5
+     -
+   * - ``.ci/run`` in all (user and system time)
+     -
+     - 168.2
+     -
+     - 50.1
+     -
+
+Only the trim search changed between the two commits, yet every other bench costs a half to
+a third of what it did. The earlier profile ran while three mismatch runs filled the other
+six cores, which share the caches and memory with the pinned two, so its CPU times read high
+by a factor of 2 to 3. The trim search itself went from 39.3 to 3.3 CPU-minutes, about 6 s a
+search, where the transient search took 25 to 33 s a search on the idle machine (Trim search
+from operating points).
+
+The wake now takes 415, 416 and 455 s of CPU for its transient at tt, ss_cold and ff_hot,
+and 4 to 5 s for its operating points, so 7.0, 7.0 and 7.7 CPU-minutes a corner: these are
+the idle-core figures for the plan's "now" column, within its 12 CPU-minutes a corner. The
+levers left untried (a larger step limit in the quiet stretches, shorter wakes) are not
+needed for the budget, and both move figures (see Time of the merged wake). CI is within
+the budget of 65 minutes and 120 CPU-minutes on two cores, with some 70 CPU-minutes left for
+the assembled macro and the variant.

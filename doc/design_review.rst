@@ -215,8 +215,8 @@ work and has not been made.
        standard deviation 13.39 ppm/C, mean 18.75, worst 58.83 ppm/C (sample 31), every
        sample with a figure and none over 120 ppm/C. The 300-sample trim run of commit
        10b723e (14:22 UTC) gave 298 figures, worst 0.2304 %, and two samples stopped while
-       the core started; the run of the merged search on 300 samples (2026-12-27) finished
-       every sample, worst 0.2332 %.
+       the core started; the runs of the merged search and of the search from operating
+       points on 300 samples (2026-12-27) finished every sample, worst 0.2332 %.
    * - RV-8
      - No fault of CI moved a figure of the model.
      - a required fault missing from CI
@@ -263,9 +263,12 @@ work and has not been made.
        operating points of crabgap_analog in place of a second copy; the clock gated in
        power-down; one search for both trim codes; the start-up leaf's deck without the
        sequencer (design notes, CI on two cores).
-     - the profile of ``.ci/run`` on a clean clone of a2c5b26 pinned to two cores (design notes,
-       Profile of CI): 283 passed, 0 failed in 86.2 min and 168.2 CPU-minutes, still over the
-       65 minutes and 120 CPU-minutes of the budget (signoff/pending, ci_budget).
+     - the profile of ``.ci/run`` on a clean clone of c8ecb63 pinned to two cores of an
+       otherwise idle machine (design notes, Profile of CI on an idle machine): 266 passed,
+       0 failed in 26.3 min and 50.1 CPU-minutes, within the budget's 65 minutes and 120
+       CPU-minutes. The trim search runs from operating points (design notes, Trim search
+       from operating points). The run of a2c5b26, 86.2 min and 168.2 CPU-minutes, was
+       made while other jobs filled the machine.
    * - RV-14
      - VREF's wake rows ran with EN1V0 at 0 only.
      - a mode never judged
@@ -286,7 +289,8 @@ work and has not been made.
        commits.
      - figures from no complete run
      - One results table from one complete clean-clone run.
-     - the README and the datasheet: the two-core run of a2c5b26 above, with the eight-core wall time of 9eb42f3.
+     - the README and the datasheet: the two-core run of c8ecb63 above, with the eight-core
+       run of the same commit (11.8 min).
    * - DR-15
      - The locked rows read the supply currents from iq, which the merged wake removes.
      - breaks supply_current_on and supply_current_pd
@@ -298,14 +302,16 @@ work and has not been made.
      - Priced at the plan's per-run lines, crabgap and the leaves came to 131.5 CPU-minutes.
      - breaks the CI budget
      - The budget is runs times measured cost, samples, fault reruns and flows included.
-     - the profile's table in the design notes (CI on two cores): 168.2 CPU-minutes for crabgap and the leaves, of which the wake takes 56.7, the trim
-       search 39.3 and tc 15.8; not yet within the budget.
+     - the profile's table in the design notes (Profile of CI on an idle machine): 50.1
+       CPU-minutes for crabgap and the leaves on c8ecb63, of which the wake takes 21.7, tc
+       5.2 and the trim search 3.3.
    * - DR-17
      - Removing the running copy, the gated power-down and shorter wakes leave the merged
        wake at 20 to 23 CPU-minutes a corner, not 12.
      - the wake's line cannot be met
      - The merged wake timed at each corner; a larger step limit and trtol tried.
-     - the merged wake took 1135, 1162 and 1067 s of CPU at tt, ss_cold and ff_hot in
-       the two-core profile. A 50 ns step limit gained 7 % and moved figures, a 10 ns limit
-       and trtol 30 stopped on "timestep too small", so the line stays unmet at about 19
-       CPU-minutes a corner (design notes, Time of the merged wake).
+     - on two cores of an idle machine (the profile of c8ecb63) the merged wake took 7.0,
+       7.0 and 7.7 CPU-minutes at tt, ss_cold and ff_hot, within the line's 12; the 1135 to
+       1162 s of the profile of a2c5b26 were read on a loaded machine. A 50 ns step limit
+       gained 7 % and moved figures, and a 10 ns limit and trtol 30 stopped on "timestep too
+       small", so neither is used (design notes, Time of the merged wake).

@@ -36,18 +36,18 @@ code.
 
 ## Results
 
-The figures below are from one complete CI run, `.ci/run` on a clean clone of commit a2c5b26
+The figures below are from one complete CI run, `.ci/run` on a clean clone of commit c8ecb63
 with an empty HOME (`make build`, then `make test`), pinned to two cores with `taskset -c 0,1`
-under ../shared/tools/cpu-profile (2026-12-27 02:57 to 04:23 UTC). It ended `283 passed, 0 failed` in 86.2 min of wall
-time with SIGNOFF PASS on all seven configurations, and took 168.2 CPU-minutes in all, 157.7
-of them in ngspice. The other six cores were not idle: three mismatch runs of the trim bench
-ran there. On all eight cores, a clean-clone run of commit 9eb42f3, whose benches are the same,
-ended `283 passed, 0 failed` in 42.8 min with other simulations beside it. The two-core run
-is over the CI budget of 65 minutes and 120 CPU-minutes (doc/design_notes.rst, Profile of CI;
-signoff/pending). signoff wrote the figures to build/signoff/CONFIG/spec/values.csv. All are
-ngspice 45 runs with the kit's models, except the model, sequencer and flow rows, which are
-Icarus and OpenROAD runs of the same CI run. doc/datasheet.rst has the same figures with the
-mismatch, crossing and model records and the plots.
+under ../shared/tools/cpu-profile on an otherwise idle machine (2026-12-27 06:33 to 06:59
+UTC). It ended `266 passed, 0 failed` with SIGNOFF PASS on all seven configurations, in 26.3
+min of wall time and 50.1 CPU-minutes in all, 46.5 of them in ngspice, within the CI budget
+of 65 minutes and 120 CPU-minutes on two cores. On all eight cores a clean clone of the same
+commit ended the same way in 11.8 min (53.0 CPU-minutes). doc/design_notes.rst, Profile of
+CI on an idle machine, has the profile by bench. signoff wrote the figures to
+build/signoff/CONFIG/spec/values.csv. All are ngspice 45 runs with the kit's models, except
+the model, sequencer and flow rows, which are Icarus and OpenROAD runs of the same CI run.
+doc/datasheet.rst has the same figures with the mismatch, crossing and model records and the
+plots.
 
 Netlists: every row of crabgap.toml simulates all five analog leaves and the second buffer
 as drawn and extracted. The core is the project's netlist of `make pex` (matched to the
@@ -62,8 +62,10 @@ one bench at one corner is `signoff sim signoff/crabgap.toml BENCH --corner CORN
 
 The wake bench wakes the macro twice at each corner, first with EN1V0 at 1 and then, after a
 1 us power-down in which EN1V0 falls, with EN1V0 at 0. VREF's wake rows are the worse of the
-two, each against the running value of crabgap_analog in its own mode. The trim bench finds
-the R3 code with both outputs on and then TRIM1V0.
+two, each against the running value of crabgap_analog in its own mode. The trim bench searches
+both codes with both outputs on, from operating points of crabgap_analog: the string taps do
+not move with either code, so one run predicts both outputs at every pair of codes, the next
+run takes the predicted pair, and the figures are that run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -72,7 +74,7 @@ the R3 code with both outputs on and then TRIM1V0.
 | Box TC of the core alone (worst supply, row core_tc_box of crabgap_core.toml) | at most 80 ppm/C | 3.17 | 16.34 | 11.21 | tc (core deck) |
 | Error after the R3 code search, 27 C, both outputs on | at most 0.4 % | 0.0990 | 0.1293 | 0.1150 | trim |
 | Error after the R3 code search, trim leaf drawn (row trim_trimmed_error of crabgap_trim.toml) | at most 0.4 % | 0.0987 | 0.1290 | 0.1157 | trim (trim config) |
-| Error after the R3 code search, 30 mismatch samples (worst) | at most 0.4 % | 0.2155 (sample 25) |  |  | trim |
+| Error after the R3 code search, 30 mismatch samples (worst) | at most 0.4 % | 0.2156 (sample 25) |  |  | trim |
 | VREF1V0 error after the R3 and TRIM1V0 searches, 27 C (project row vref1v0_level) | at most 0.5 % | 0.1018 | 0.1149 | 0.0944 | trim |
 | VREF1V0 error after both searches, 30 mismatch samples (worst) | at most 0.5 % | 0.1290 (sample 12) |  |  | trim |
 | Line, 1.14 to 1.32 V, 27 C | at most 2 mV | 0.348 | 0.447 | 0.271 | line |
