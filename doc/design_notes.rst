@@ -1995,3 +1995,60 @@ levers left untried (a larger step limit in the quiet stretches, shorter wakes) 
 needed for the budget, and both move figures (see Time of the merged wake). CI is within
 the budget of 65 minutes and 120 CPU-minutes on two cores, with some 70 CPU-minutes left for
 the assembled macro and the variant.
+
+By the lines of the plan's CI budget, the same profile gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 14 14 14
+
+   * - Line of the budget
+     - Runs
+     - Now, per run
+     - Now, in all
+     - Budget, in all
+   * - crabgap wake (one transient and its operating points a corner)
+     - 3
+     - 7.0 to 7.7
+     - 21.7
+     - 36
+   * - crabgap tc and tc1v0
+     - 49
+     - 0.13
+     - 6.4
+     - 15
+   * - crabgap trim, one search of both codes
+     - 33
+     - 0.1
+     - 3.3
+     - 10
+   * - crabgap startup
+     - 3
+     - 0.8
+     - 2.5
+     - 8
+   * - crabgap model
+     - 3 (18 ngspice runs)
+     - 0.7
+     - 2.0
+     - 4.5
+   * - crabgap short DC and AC (line, psrr, bufloop, coreloop, noise and the second output's)
+     - 22
+     - 0.1
+     - 3.4
+     - 12
+   * - crabgap faults (reruns of model, trim and line)
+     - 27
+     - 0.1
+     - 2.4
+     - 8
+   * - leaves (core tc, OTA, buffers, start-up, trim)
+     - 26
+     - 0.2
+     - 4.6
+     - 14
+   * - build, script tests, own rules, DRC, LVS, extraction, flow, sequencer bench
+     -
+     -
+     - 3.6
+     - 13
