@@ -1,12 +1,5 @@
-# R3 and TRIM1V0 code search, run by signoff once per corner and sample.
-#
-# Each ngspice run is one operating point of crabgap_analog at one pair of codes, with both
-# outputs on. No switch of either tap tree carries DC current, so the R3 string's taps T0 to
-# T31 and the second buffer's string taps stay where they are whatever the codes, and one
-# operating point predicts VREF and VREF1V0 at every pair: VREF follows VTAP with the main
-# buffer's offset, and VREF1V0 is the second buffer's input point over the chosen tap's share
-# of its string. The search runs the predicted best pair next and stops when a run predicts
-# the pair that it ran. Every printed figure is a run's value, never a prediction.
+# R3 and TRIM1V0 code search from operating points of crabgap_analog, run by signoff once per
+# corner and sample (doc/design_notes.rst, Trim search from operating points)
 
 namespace eval trim {
     variable root [pwd]
@@ -100,8 +93,9 @@ proc trim::bit_sources {name width code} {
     return $lines
 }
 
-# One operating point of crabgap_analog at R3 code CODE and TRIM1V0 code FINE, both outputs on
-proc trim::op_deck {code fine header netlist analog {leaves {}}} {
+# One operating point of crabgap_analog at R3 code CODE and TRIM1V0 code FINE, both outputs on.
+# GUESS holds node voltages to start from, and SAVE names a file for this run's own.
+proc trim::op_deck {code fine header netlist analog {leaves {}} {guess {}} {save {}}} {
     variable codes
     variable fine_codes
     check_code $code $codes
@@ -124,16 +118,34 @@ proc trim::op_deck {code fine header netlist analog {leaves {}}} {
     lappend lines "VPRE pre_drive 0 0" "RPRE pre_drive PRE_IN 1k"
     lappend lines "VEN1V0 en1v0_drive 0 {vddd}" "REN1V0 en1v0_drive EN1V0_IN 1k"
     lappend lines {*}[bit_sources TRIM 5 $code] {*}[bit_sources F 3 $fine]
-    lappend lines ".nodeset v(xanalog.GP)={vdd-0.49} v(xanalog.GC)={vdd-0.49} v(xanalog.GCZ)={vdd-0.49} v(xanalog.GCAS)={vdd-0.63}" \
-        ".nodeset v(xanalog.VA)=0.65 v(xanalog.VB)=0.65 v(xanalog.VC)=0.65 v(xanalog.T31)=0.64 v(VREF)=0.6 v(xanalog.VTAP)=0.6" \
-        ".nodeset v(VREF1V0)=1.0 v(xanalog.TAP1V0)=0.6"
+
+    # A run after the first starts from the operating point of the run before, whose codes
+    # differ by a few taps. From the generic nodesets alone, the op at code 15 of one
+    # mismatch sample on the schematic leaves failed gmin and source stepping.
+    if {![dict size $guess]} {
+        lappend lines ".nodeset v(xanalog.GP)={vdd-0.49} v(xanalog.GC)={vdd-0.49} v(xanalog.GCZ)={vdd-0.49} v(xanalog.GCAS)={vdd-0.63}" \
+            ".nodeset v(xanalog.VA)=0.65 v(xanalog.VB)=0.65 v(xanalog.VC)=0.65 v(xanalog.T31)=0.64 v(VREF)=0.6 v(xanalog.VTAP)=0.6" \
+            ".nodeset v(VREF1V0)=1.0 v(xanalog.TAP1V0)=0.6"
+    }
+    set points {}
+    dict for {node value} $guess {
+        lappend points "v($node)=[format %.9g $value]"
+    }
+    while {[llength $points]} {
+        lappend lines ".nodeset [join [lrange $points 0 7]]"
+        set points [lrange $points 8 end]
+    }
 
     lappend lines "XANALOG VDDA 0 EN_IN KICK_IN PRE_IN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF ALIVE" \
         "+ EN1V0_IN F0 F1 F2 VREF1V0 crabgap_analog"
     lappend lines "CLOAD VREF 0 5p" "CLOAD1V0 VREF1V0 0 5p" "CALIVE ALIVE 0 5f"
 
     # print keeps ten digits where echo keeps six
-    lappend lines ".control" "op" \
+    lappend lines ".control" "op"
+    if {$save ne {}} {
+        lappend lines "print all > $save"
+    }
+    lappend lines \
         "let vref = v(VREF)" "let vtap = v(xanalog.VTAP)" \
         "let vref1v0 = v(VREF1V0)" "let tap1v0 = v(xanalog.TAP1V0)" \
         "let supply_ua = -1e6*i(VSUPPLY)"
@@ -178,6 +190,26 @@ proc trim::parse_log {text} {
         }
     }
     return $found
+}
+
+# Node voltages that a run saved, as a dict; a device's inner nodes (NAME#...) are left out
+proc trim::read_nodes {path} {
+    set nodes [dict create]
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\s*$} $line]} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "unparsed line in $path: '[string trim $line]'"
+        }
+        if {[string first # $name] < 0} {
+            dict set nodes $name [number $value]
+        }
+    }
+    if {![dict size $nodes]} {
+        error "no node voltages in $path"
+    }
+    return $nodes
 }
 
 proc trim::tap {entry code} {
@@ -300,7 +332,8 @@ proc trim::error_pct {value {target {}}} {
 # own pair. If two runs predict each other's pair (the target within a prediction's error
 # of a half step), the one of the two nearer the targets, as run, is taken. measure takes
 # an R3 code, a fine code and a run index, and returns the run's entry. Returns the codes
-# and the entry of the run taken.
+# and the entry of the run taken. measure also takes the entry of the run before, or an
+# empty one.
 proc trim::search {measure} {
     variable nominal
     variable fine_nominal
@@ -310,8 +343,9 @@ proc trim::search {measure} {
     set code $nominal
     set fine $fine_nominal
     set done [dict create]
+    set entry {}
     for {set run 0} {$run < $max_runs} {incr run} {
-        set entry [{*}$measure $code $fine $run]
+        set entry [{*}$measure $code $fine $run $entry]
         check_run $entry $code $fine
         dict set done [list $code $fine] $entry
         set next [choose $entry]
@@ -362,8 +396,14 @@ proc trim::includes {} {
     return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root circuit crabgap_analog.spice] $paths]
 }
 
-proc trim::simulate {code fine index} {
-    set entry [run trim_op_$index [op_deck $code $fine {*}[includes]]]
+proc trim::simulate {code fine index {previous {}}} {
+    global env
+    set guess {}
+    if {[dict size $previous]} {
+        set guess [read_nodes [file join $env(SIGNOFF_DIR) trim_nodes_[expr {$index - 1}].txt]]
+    }
+    set save [file join $env(SIGNOFF_DIR) trim_nodes_$index.txt]
+    set entry [run trim_op_$index [op_deck $code $fine {*}[includes] $guess $save]]
     puts [format "run %d, code %2d, fine code %d: VREF %.3f mV, VREF1V0 %.3f mV, VDDA %.2f uA" \
         $index $code $fine [expr {1e3 * [dict get $entry vref]}] \
         [expr {1e3 * [dict get $entry vref1v0]}] [dict get $entry supply_ua]]

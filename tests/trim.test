@@ -38,10 +38,10 @@ proc fake_entry {code fine {offset 0.0} {offset1v0 0.0} {step 2.76e-3} {share_st
 }
 
 proc fake_measure {args} {
-    set code [lindex $args end-2]
-    set fine [lindex $args end-1]
+    lassign [lrange $args end-3 end] code fine run previous
     lappend ::runs [list $code $fine]
-    return [fake_entry $code $fine {*}[lrange $args 0 end-3]]
+    lappend ::previous [dict exists $previous tap_0]
+    return [fake_entry $code $fine {*}[lrange $args 0 end-4]]
 }
 
 # numbers
@@ -213,10 +213,11 @@ test run-12 {fine steps too large} -body {
 # whole searches on made-up runs
 test search-1 {two runs, nominal fine code} -setup {
     set runs {}
+    set previous {}
 } -body {
     lassign [trim::search fake_measure] code fine entry
-    list $runs $code $fine [format %.4f [trim::error_pct [dict get $entry vref]]]
-} -result {{{16 4} {17 4}} 17 4 0.1133}
+    list $runs $code $fine [format %.4f [trim::error_pct [dict get $entry vref]]] $previous
+} -result {{{16 4} {17 4}} 17 4 0.1133 {0 1}}
 test search-2 {nominal pair is best: one run} -setup {
     set runs {}
 } -body {
@@ -244,7 +245,7 @@ test search-5 {R3 range end} -setup {
 test search-6 {a run that fails its check stops the search} -setup {
     set runs {}
 } -body {
-    trim::search {apply {{code fine run} {
+    trim::search {apply {{code fine run previous} {
         lappend ::runs [list $code $fine]
         dict replace [fake_entry $code $fine] supply_ua [expr {$run ? 0.1 : 48.0}]
     }}}
@@ -254,7 +255,7 @@ test search-7 {runs that name each other: the nearer of the two as run} -setup {
 } -body {
     # the buffers' offsets move with the code: 2.0 mV at code 16 names code 17, and 2.2 mV
     # at code 17 names code 16, each with the second buffer's input point near 0.6 V there
-    lassign [trim::search {apply {{code fine run} {
+    lassign [trim::search {apply {{code fine run previous} {
         lappend ::runs [list $code $fine]
         fake_entry $code $fine {*}[expr {$code == 16 ? {2.0e-3 0.68e-3} : {2.2e-3 3.44e-3}}]
     }}}] code fine entry
@@ -264,7 +265,7 @@ test search-8 {a search that does not end} -setup {
     set runs {}
 } -body {
     # every run names the next code up
-    trim::search {apply {{code fine run} {
+    trim::search {apply {{code fine run previous} {
         lappend ::runs [list $code $fine]
         fake_entry $code $fine [expr {0.6 - 0.5524 - 2.76e-3 * ($code + 1)}]
     }}}
@@ -275,7 +276,7 @@ test figures-1 {figures of a made-up search} -setup {
     trim::figures fake_measure
 } -result {error_pct 0.1133 code 17 vref_mv 599.320 core_ua 48.000 error1v0_pct 0.1133 fine_code 4 vref1v0_mv 998.867}
 test figures-2 {figures of the tt search from its two logs} -body {
-    trim::figures {apply {{code fine run} {
+    trim::figures {apply {{code fine run previous} {
         trim::parse_log [log_case [lindex {op_good.log op_code17.log} $run]]
     }}}
 } -result {error_pct 0.0990 code 17 vref_mv 599.406 core_ua 48.106 error1v0_pct 0.1018 fine_code 4 vref1v0_mv 998.982}
@@ -323,6 +324,34 @@ test deck-7 {the taps read} -body {
         [regexp {\nlet ftap_7 = v\(xanalog\.xbuf1v0\.T7\)\n} $text] \
         [regexp {\nlet supply_ua = -1e6\*i\(VSUPPLY\)\n} $text]
 } -result {1 1 1}
+test deck-10 {a later run starts from the operating point of the run before} -body {
+    set first [trim::op_deck 16 4 h n a]
+    set later [trim::op_deck 17 4 h n a {} [dict create xanalog.t31 0.638048 vref 0.5966] nodes.txt]
+    list [regexp -all -line {^\.nodeset} $first] [regexp -all -line {^\.nodeset} $later] \
+        [regexp {\n\.nodeset v\(xanalog\.t31\)=0\.638048 v\(vref\)=0\.5966\n} $later] \
+        [regexp {\nop\nprint all > nodes\.txt\nlet vref = } $later] [regexp {print all} $first]
+} -result {3 1 1 1 0}
+test nodes-1 {node voltages of a run, inner nodes left out} -setup {
+    set path [makeFile "xanalog.t16 = 5.966151e-01\nn.xanalog.xbuf.xm1.nsg13_lv_nmos#gp = 5.93e-01\nvref = 5.9664e-01\n" nodes.txt]
+} -body {
+    trim::read_nodes $path
+} -cleanup {
+    removeFile nodes.txt
+} -result {xanalog.t16 0.5966151 vref 0.59664}
+test nodes-2 {garbled node file} -setup {
+    set path [makeFile "xanalog.t16 = 5.966151e-01 V\n" nodes.txt]
+} -body {
+    trim::read_nodes $path
+} -cleanup {
+    removeFile nodes.txt
+} -returnCodes error -match glob -result {unparsed line in *}
+test nodes-3 {empty node file} -setup {
+    set path [makeFile "" nodes.txt]
+} -body {
+    trim::read_nodes $path
+} -cleanup {
+    removeFile nodes.txt
+} -returnCodes error -match glob -result {no node voltages in *}
 test deck-8 {code out of range} -body {
     trim::op_deck 32 4 h n a
 } -returnCodes error -result {no such code: '32'}
