@@ -33,14 +33,17 @@ XMK3 GK2 TRK VSS VSS sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68
 XMKC1 GCAS KICK GKC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; switch
 XMKC2 GKC ALIVE_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; switch
 
-* GC preset through a replica diode fed by the PTAT copy. It is gated by KICK alone: the
-* PTAT copy that feeds it exists only once GP has fallen, which is when ALIVE rises, so an
-* ALIVE gate would end it before it starts. It cannot overdrive the core, because GC is
-* held at the replica's level, which is GC's own running level.
-XMR1 IB_REP IB_REP VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; takes the 0.5 uA copy
-XMR2 PREP IB_REP GR1 VSS sg13_lv_nmos w=40u l=4u ng=8 as=13.6p ad=13.6p ps=81u pd=81u  ; 20x, 10 uA once the copy is up
-XMR8 PREP TRK GR1 VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; about 80x trickle, starts at once, before the PTAT copy exists
+* GC preset through a replica diode. Until ALIVE rises, a trickle copy slews GC down from VDDA,
+* because the PTAT copy appears only once GP has fallen. From ALIVE on, the 20x PTAT copy alone
+* feeds the diode, so GC lands on the replica's level, within about 20 mV of its running level
+* at every corner. The PTAT share is gated by KICK alone: an ALIVE gate would end it as it starts.
+* KICK held high on a running core holds GC within 8 mV of its own level, the trickle share off.
+XMR1 IB_REP IB_REP VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; takes the 0.5 uA copy; small gate, so the mirror is up within the kick
+XMR2 PREP IB_REP GR1 VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; 20x; at L=4 the 0.5 uA copy charged the gates too slowly for the kick at ss_cold
 XMR3 GR1 KICK VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; switch
-XMR5 PREP PREP VDDA VDDA sg13_lv_pmos w=24u l=1u ng=4 as=8.16p ad=8.16p ps=49u pd=49u  ; short, so its own gate charge stays small; lands near GC's running level at 21 uA
+XMR8 GR8 TRK VSS VSS sg13_lv_nmos w=30u l=0.5u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; about 240x trickle by W/L; a larger gate slows TRK and so the GP kick
+XMR9 GR9 ALIVE_N GR8 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switch, ends the trickle share
+XMR10 PREP KICK GR9 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switch; narrow, since at w=10 its leakage added 22 nA in power-down at ff_hot
+XMR5 PREP PREP VDDA VDDA sg13_lv_pmos w=19u l=0.5u ng=4 as=6.46p ad=6.46p ps=38.68u pd=38.68u  ; replica; fed by the PTAT copy alone it sits 15, 21 and -7 mV from GC's running level at tt, ss_cold and ff_hot
 XMR6 GC KICK_N PREP VDDA sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switch
 .ends crabgap_startup

@@ -15,7 +15,7 @@ set pmos_row {
     {XMA2P 1 EN_N ALIVE ALIVE_X 1 0.13 dd}
     {XMI2P 1 ALIVE ALIVE_N VDDA 0.5 0.13 du}
     {XMT1 1 EN_N TRK VDDA 0.15 40 du}
-    {XMR5 4 PREP PREP VDDA 6 1 uu}
+    {XMR5 4 PREP PREP VDDA 4.75 0.5 uu}
     {XMR6 1 KICK_N GC PREP 6 0.13 du}
 }
 
@@ -34,10 +34,12 @@ set nmos_row {
     {XMK1 1 KICK GK1 GP 2 0.13 du}
     {XMKC2 1 ALIVE_N VSS GKC 1 0.13 dd}
     {XMKC1 1 KICK GKC GCAS 1 0.13 du}
-    {XMR1 1 IB_REP VSS IB_REP 2 4 du}
-    {XMR2 8 IB_REP GR1 PREP 5 4 du}
-    {XMR8 2 TRK GR1 PREP 5 0.5 du}
+    {XMR1 1 IB_REP VSS IB_REP 1 0.5 du}
+    {XMR2 4 IB_REP GR1 PREP 5 0.5 du}
     {XMR3 2 KICK VSS GR1 5 0.13 dd}
+    {XMR8 6 TRK VSS GR8 5 0.5 dd}
+    {XMR9 1 ALIVE_N GR8 GR9 2 0.13 dd}
+    {XMR10 1 KICK GR9 PREP 2 0.13 du}
 }
 
 # Nets on the vertical bus at the left edge, on Metal4
@@ -143,7 +145,7 @@ pin top VDDA VDDA [expr {$x0 + 0.8}] $y_ntap
 set nmos_right [draw_row sg13_lv_nmos $nmos_row [expr {$x0 + 3.5}] $y_nmos middle bottom]
 
 # the stack nodes share two local tracks below the row, taken in turn
-foreach net {GPS GK2 GK1 GKC GR1} track {local_a local_b local_a local_b local_a} {
+foreach net {GPS GK2 GK1 GKC GR1 GR8 GR9} track {local_a local_b local_a local_b local_a local_b local_a} {
     set local_track($net) $track
 }
 set bottom_pins {}
