@@ -73,9 +73,9 @@ build/layout/%.pex.spice: build/layout/%.gds build/layout/%_flat.ext layout/pex.
 PNG_SIZE_crabgap_core = 800 860
 PNG_SIZE_crabgap_buf = 800 320
 PNG_SIZE_crabgap_ota = 600 230
-PNG_SIZE_crabgap_startup = 800 270
+PNG_SIZE_crabgap_startup = 800 345
 PNG_SIZE_crabgap_trim = 900 140
-PNG_SIZE_crabgap_buf1v0 = 800 610
+PNG_SIZE_crabgap_buf1v0 = 800 508
 
 layout-png: $(DRAWN:%=doc/%_layout.png)
 

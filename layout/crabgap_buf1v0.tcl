@@ -13,17 +13,26 @@ set pair_row dABBAABBAd
 set cascode_row CDDCCDDCCDDCCDDC
 
 # PMOS mirror: 3 is xm3, 4 is xm4 and d a dummy with every terminal on VDDA
-set mirror_row d3344d
+set mirror_row d33334444d
+
+# Cascode bias mirror: P is xmcb2, Q a finger of xmcb3, with their centroids on P
+set bias_mirror_row QPQ
 
 # Output stage: 6 is a finger of xm6
 set output_row 6666666666
 
-# Bias row, all gates on IBL: t is xmtail, s xmsink
-set bias_row ttsssssss
+# Bias row, all gates on IBL: t is xmtail, s xmsink and c xmcb1
+set bias_row ttsssssssc
+
+# Cascode sinks, side by side: x is xmx1, y xmx2
+set sink_row xy
 
 # Feedback string: U is a unit above the fine section, L one below it and d a dummy
 # with both ends on VSS. Both groups have their centroid on the middle unit.
 set string_row dLLULULULULULULLd
+
+# Cascode bias string: R is a unit, d a dummy as above
+set bias_string_row dRRRRRRRRRRRRRRRRRRRRRd
 
 # device, gate, left pin, right pin, w, l, pitch
 array set kind {
@@ -31,28 +40,33 @@ array set kind {
     B {xm2 VIN drain2 tail 5 2 4}
     C {xm1c CASG mirror drain1 10 1 3}
     D {xm2c CASG stage1 drain2 10 1 3}
-    3 {xm3 mirror mirror VDDA 6 2 4}
-    4 {xm4 mirror stage1 VDDA 6 2 4}
+    3 {xm3 mirror mirror VDDA 6 4 6}
+    4 {xm4 mirror stage1 VDDA 6 4 6}
     6 {xm6 stage1 VOUT VDDA 8 1 3}
+    P {xmcb2 pbias pbias VDDA 2 2 4}
+    Q {xmcb3 pbias CASG VDDA 2 2 4}
     t {xmtail IBL tail tail_low 2 2 3.5}
     s {xmsink IBL VOUT VSS 2 2 3.5}
+    c {xmcb1 IBL pbias tail_low 1 2 3.5}
+    x {xmx1 IBL drain1 tail_low 4 16 18}
+    y {xmx2 IBL drain2 tail_low 4 16 18}
 }
 set dummy(nmos) {dummy VSS VSS VSS 5 2 4}
-set dummy(pmos) {dummy VDDA VDDA VDDA 6 2 4}
+set dummy(pmos) {dummy VDDA VDDA VDDA 6 4 6}
 
 # Switches, in the same form, one line to a finger
 set pmos_switches {
     {xmibp EN_N IB IBL 1 0.13 3}
     {xmpu1 EN mirror VDDA 0.5 0.5 3}
     {xmpu2 EN stage1 VDDA 0.5 0.5 3}
-    {xmcasp EN_N VIN CASG 1 0.13 3}
+    {xmpu3 EN pbias VDDA 0.5 0.5 3}
+    {xmpu4 EN tail VDDA 0.5 0.5 3}
 }
 set nmos_switches {
     {xmibn EN IB IBL 1 0.13 3}
     {xmpd1 EN_N IBL VSS 0.5 0.13 3}
     {xmpd2 EN tail_low VSS 2 0.13 3}
     {xmpd3 EN_N VOUT VSS 1 0.13 3}
-    {xmcasn EN VIN CASG 1 0.13 3}
     {xmcaspd EN_N CASG VSS 0.5 0.13 3}
 }
 
@@ -60,6 +74,9 @@ set nmos_switches {
 set upper_nodes {VOUT top1 top2 top3 top4 top5 T7}
 set lower_nodes {bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 VSS}
 set segment_nodes {T7 T6 T5 T4 T3 T2 T1 T0 seg2 seg1 bot9}
+set bias_nodes CASG
+for {set k 1} {$k <= 20} {incr k} { lappend bias_nodes rc$k }
+lappend bias_nodes VSS
 
 set ports {VDDA VSS VIN VFB TAP VOUT IB EN EN_N TRIM0 TRIM1 TRIM2}
 
@@ -178,10 +195,12 @@ proc mos_row {name type top groups {above_extra {}} {below_extra {}}} {
     return [list $x $y $highest $lowest $widest]
 }
 
-# PMOS row: mirror, output stage, switches, tap tree and bit re-drivers in one well
+# PMOS row: mirror, output stage, cascode bias mirror, switches, tap tree and bit
+# re-drivers in one well
 
 lassign [mos_row pmos sg13_lv_pmos 0.0 \
-    [list [entries $mirror_row pmos] [entries $output_row pmos] $pmos_switches $pmos_logic] VDDA] \
+    [list [entries $mirror_row pmos] [entries $output_row pmos] [entries $bias_mirror_row pmos] \
+        $pmos_switches $pmos_logic] VDDA] \
     pmos_right y_pmos highest lowest widest
 set y_ntap [expr {$highest + 1.2}]
 set y_ntap_low [expr {$y_pmos - $widest / 2.0 - 1.0}]
@@ -191,21 +210,25 @@ pin pmos_above VDDA VDDA [expr {$x0 + 0.8}] $y_ntap
 tie ntapc [expr {$x0 + 0.5}] $pmos_right $y_ntap_low
 pin pmos_below VDDA VDDA [expr {$x0 + 0.8}] $y_ntap_low
 
-# NMOS rows: input pair and cascodes, then bias, switches, tap tree and re-drivers
+# NMOS rows: input pair and cascodes, then bias, cascode sinks, switches, tap tree and
+# re-drivers
 
 lassign [mos_row nmos1 sg13_lv_nmos [expr {$lowest - 0.8}] \
     [list [entries $pair_row nmos] [entries $cascode_row nmos]] {} VSS] \
     nmos1_right y_nmos1 highest lowest widest
 set y_ptap1 [expr {$lowest - 1.2}]
-tie ptapc [expr {$x0 + 0.5}] $nmos1_right $y_ptap1
 pin nmos1_below VSS VSS [expr {$x0 + 0.8}] $y_ptap1
 
 lassign [mos_row nmos2 sg13_lv_nmos [expr {$y_ptap1 - 1.2}] \
-    [list [entries $bias_row nmos] $nmos_switches $nmos_logic] {} VSS] \
+    [list [entries $bias_row nmos] [entries $sink_row nmos] $nmos_switches $nmos_logic] {} VSS] \
     nmos2_right y_nmos2 highest lowest widest
 set y_ptap2 [expr {$lowest - 1.2}]
 tie ptapc [expr {$x0 + 0.5}] $nmos2_right $y_ptap2
 pin nmos2_below VSS VSS [expr {$x0 + 0.8}] $y_ptap2
+
+# The tie between the NMOS rows waits for the lower row and runs its whole length, because
+# that row's logic is more than 20 um (LU.b) from the tie under its deep channel.
+tie ptapc [expr {$x0 + 0.5}] [expr {max($nmos1_right, $nmos2_right)}] $y_ptap1
 
 set rows_right [expr {max($pmos_right, $nmos1_right, $nmos2_right)}]
 
@@ -242,19 +265,20 @@ rect metal5 [expr {$xi - 1.0}] [expr {$yc - 1.0}] [expr {$xi + 1.0}] [expr {$yc 
 square via4 $xi $yc 0.3
 pin passives comp comp $xi $yc m4
 
-# Feedback string
+# Feedback and cascode bias strings
 
 # Units and fine segments in one row, the segments right of the units and in reverse
-# order, so that bot9 comes back near the first lower unit. Each channel has a shared
-# track for the inner nodes of each group (U, L and S for the segments) and one track
-# for every node that leaves the string.
+# order, so that bot9 comes back near the first lower unit. The cascode bias string
+# follows in the same band under Cc. Each channel has a shared track for the inner
+# nodes of each group (U, L, S for the segments and R for the bias string) and one
+# track for every node that leaves a string.
 set res_top_y [expr {$rz_y - 2.0}]
-set lowest [stack res_top $res_top_y -1 {U L S VSS T6 T4 T2 T0}]
+set lowest [stack res_top $res_top_y -1 {U L S R VSS T6 T4 T2 T0}]
 set y_string [expr {$lowest - 1.0 - ($unit_l / 2.0 + 0.95)}]
-set res_lowest [stack res_bottom [expr {$y_string - ($unit_l / 2.0 + 1.95)}] -1 {U L S bot9 VSS VOUT T7 T5 T3 T1}]
+set res_lowest [stack res_bottom [expr {$y_string - ($unit_l / 2.0 + 1.95)}] -1 {U L S R bot9 VSS VOUT CASG T7 T5 T3 T1}]
 
 proc string_track {node group} {
-    if {[regexp {^(VSS|VOUT|T[0-7]|bot9)$} $node]} { return $node }
+    if {[regexp {^(VSS|VOUT|CASG|T[0-7]|bot9)$} $node]} { return $node }
     return $group
 }
 
@@ -305,7 +329,21 @@ for {set k 0} {$k < $segments} {incr k} {
 }
 set string_right [expr {$x_segments + $segment_pitch * $segments}]
 
-# substrate tie under the string
+set x_bias_string [expr {$string_right + 2.0}]
+set count(R) 0
+set column 0
+foreach letter [split $bias_string_row ""] {
+    set x [expr {$x_bias_string + $unit_pitch * $column}]
+    switch $letter {
+        d { draw_resistor $unit $unit_l $x $y_string VSS VSS d }
+        R { string_stage $unit $unit_l $x $y_string $bias_nodes $count(R) R }
+    }
+    if {$letter ne "d"} { incr count($letter) }
+    incr column
+}
+set string_right [expr {$x + 2.0}]
+
+# substrate tie under the strings
 set y_ptap3 [expr {$res_lowest - 1.2}]
 tie ptapc [expr {$x0 + 0.5}] $string_right $y_ptap3
 channel res_tie VSS [expr {$y_ptap3 - 1.0}]
@@ -369,17 +407,17 @@ draw_spine $inner
 
 # Checks of the tables
 
-foreach {row first second} {pair_row A B cascode_row C D string_row U L} {
+foreach {row first second} {pair_row A B cascode_row C D bias_mirror_row P Q string_row U L} {
     set pattern [set $row]
     if {[centre $pattern $first] != [centre $pattern $second]} {
         error "$row has $first at [centre $pattern $first], $second at [centre $pattern $second]"
     }
 }
-foreach {letter want} {U 6 L 9} {
+foreach {letter want} {U 6 L 9 R 21} {
     if {$count($letter) != $want} { error "the string has $count($letter) units $letter, not $want" }
 }
 if {$segments != 10} { error "the string has $segments fine segments, not 10" }
-check_end_dummies pair_row mirror_row string_row
+check_end_dummies pair_row mirror_row string_row bias_string_row
 
 # every MOS of the netlist drawn at its full width, the devices of our own subcircuits
 # under their instance's name
