@@ -27,7 +27,7 @@ namespace eval wake {
     variable min_core_ua 10
     variable min_vref1v0 0.9
 
-    variable running_figures {core_on_ua core_off_ua vref_on vref_off vref1v0_on t16_on t16_off vc_on}
+    variable running_figures {core_on_ua core_off_ua vref_on vref_off vref1v0_on t16_on t16_off vc_on gc_on gc_off}
 }
 
 proc wake::number {text} {
@@ -124,12 +124,13 @@ proc wake::running_deck {code header netlist analog} {
     lappend lines ".control" \
         "op" \
         "let core_on_ua = -i(Vdda)*1e6" "let vref_on = v(VREF)" "let vref1v0_on = v(VREF1V0)" \
-        "let t16_on = v(xref.T16)" "let vc_on = v(xref.VC)" \
-        "print core_on_ua vref_on vref1v0_on t16_on vc_on" \
+        "let t16_on = v(xref.T16)" "let vc_on = v(xref.VC)" "let gc_on = v(xref.GC)" \
+        "print core_on_ua vref_on vref1v0_on t16_on vc_on gc_on" \
         "alter Ven1v0 dc = 0" \
         "op" \
         "let core_off_ua = -i(Vdda)*1e6" "let vref_off = v(VREF)" "let t16_off = v(xref.T16)" \
-        "print core_off_ua vref_off t16_off" \
+        "let gc_off = v(xref.GC)" \
+        "print core_off_ua vref_off t16_off gc_off" \
         ".endc" ".end"
     return "[join $lines \n]\n"
 }
@@ -154,6 +155,7 @@ proc wake::figures {} {
     return {
         pd_na seq_pd_ua core_ua on_both_ua on_ua seq_ua
         vc_over_mv t16_over_pct pre_vref_mv pre_error_pct end_error_pct alive_pd_v
+        gc_kick_1_mv gc_kick_2_mv dip_1_pct dip_2_pct fall_1_pct fall_2_pct dip_pct
         final1v0_mv peak1v0_mv end_error1v0_pct settle1v0_us ready_error1v0_pct
         settle_1_us settle_2_us ready_1_us ready_2_us final_mv core_settle_us peak_vref_mv
         settle_us ready_us ready_error_pct vref_mv
@@ -203,6 +205,7 @@ proc wake::transient_deck {code running seq stdcells header netlist analog crabg
         @VREF_ON@ [dict get $running vref_on] @VREF_OFF@ [dict get $running vref_off] \
         @T16_ON@ [dict get $running t16_on] @T16_OFF@ [dict get $running t16_off] \
         @VC_ON@ [dict get $running vc_on] @VREF1V0_ON@ [dict get $running vref1v0_on] \
+        @GC_ON@ [dict get $running gc_on] @GC_OFF@ [dict get $running gc_off] \
         @STEP@ ${step_ns}n @STOP@ ${stop}u @MAX_STEP@ ${max_step_ns}n \
         @END_1@ $end_1 @END_2@ $end_2 @PD_WINDOW@ $pd_span @ALIVE_1@ $alive_1 @ALIVE_2@ $alive_2 \
         @WAKE_1@ $wake_1 @WAKE_2@ $wake_2 @PD_FALL_1@ ${pd_fall_1}u @PD_FALL_2@ ${pd_fall_2}u \
@@ -210,7 +213,7 @@ proc wake::transient_deck {code running seq stdcells header netlist analog crabg
         @PD_RISE@ ${pd_rise}u @PD_GAP@ "from=[expr {$pd_rise + 0.1}]u to=${pd_fall_2}u"] {
 .control
 save v(VREF) v(VREF1V0) v(READY) v(xdut.xanalog.T16) v(xdut.ALIVE) v(xdut.xanalog.PRE)
-save v(xdut.xanalog.VC) v(vdda) i(Vdda) i(Vddd)
+save v(xdut.xanalog.VC) v(xdut.xanalog.GC) v(xdut.xanalog.KICK) v(vdda) i(Vdda) i(Vddd)
 tran @STEP@ @STOP@ 0 @MAX_STEP@
 
 * running values: wake 1 with both outputs, wake 2 with VREF alone
@@ -308,6 +311,35 @@ if abs(vref_pre_2 - half) > abs(vref_pre_1 - half)
 end
 echo "pre_vref_mv = $&pre_vref_mv"
 echo "pre_error_pct = $&pre_error_pct"
+
+* RV-19: GC against its running value as KICK ends, and how far VREF falls below its
+* running value once PRE has let go of it
+meas tran kick_fall_1 when v(xdut.xanalog.KICK)=half fall=1
+meas tran kick_fall_2 when v(xdut.xanalog.KICK)=half fall=2
+let kick_at_1 = kick_fall_1
+let kick_at_2 = kick_fall_2
+meas tran gc_kick_1 find v(xdut.xanalog.GC) at=$&kick_at_1
+meas tran gc_kick_2 find v(xdut.xanalog.GC) at=$&kick_at_2
+let gc_kick_1_mv = 1000*(gc_kick_1 - @GC_ON@)
+let gc_kick_2_mv = 1000*(gc_kick_2 - @GC_OFF@)
+echo "gc_kick_1_mv = $&gc_kick_1_mv"
+echo "gc_kick_2_mv = $&gc_kick_2_mv"
+let pre_end_1 = pre_fall_1
+let pre_end_2 = pre_fall_2
+meas tran vref_low_1 min v(VREF) from=$&pre_end_1 to=@PD_RISE@
+meas tran vref_low_2 min v(VREF) from=$&pre_end_2 to=@STOP@
+let dip_1_pct = 100*(final_1 - vref_low_1)/final_1
+let dip_2_pct = 100*(final_2 - vref_low_2)/final_2
+echo "dip_1_pct = $&dip_1_pct"
+echo "dip_2_pct = $&dip_2_pct"
+* the part of it that comes after PRE, below the level that PRE left
+let fall_1_pct = 100*(vref_pre_1 - vref_low_1)/final_1
+let fall_2_pct = 100*(vref_pre_2 - vref_low_2)/final_2
+echo "fall_1_pct = $&fall_1_pct"
+echo "fall_2_pct = $&fall_2_pct"
+* a wake that never falls below its running value has no dip
+let dip_pct = max(0, max(dip_1_pct, dip_2_pct))
+echo "dip_pct = $&dip_pct"
 
 * SR-1: distance from the running value at the end of each wake, worse of the two
 let end_error_pct = 100*max(err_end_1/final_1, err_end_2/final_2)

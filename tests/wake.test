@@ -13,7 +13,7 @@ proc log_case {name} {
 
 proc running {args} {
     set values [dict create core_on_ua 48.0 core_off_ua 34.8 vref_on 0.5966 vref_off 0.5961 \
-        vref1v0_on 0.9944 t16_on 0.5965 t16_off 0.5960 vc_on 0.6078]
+        vref1v0_on 0.9944 t16_on 0.5965 t16_off 0.5960 vc_on 0.6078 gc_on 0.7194 gc_off 0.7193]
     return [dict merge $values $args]
 }
 
@@ -49,8 +49,9 @@ test sources-1 {code 5 drives TRIM0 and TRIM2 high, TRIM1V0 stays at 4} -body {
 set wanted $wake::running_figures
 test parse-1 {values of a good log} -body {
     set found [wake::parse_log [log_case running_good.log] $wanted]
-    list [dict get $found vref_on] [dict get $found vref_off] [dict get $found core_off_ua]
-} -result {0.596644 0.596642 34.8401}
+    list [dict get $found vref_on] [dict get $found vref_off] [dict get $found core_off_ua] \
+        [dict get $found gc_off]
+} -result {0.59664378448 0.59664419174 34.840166434 0.7194348722}
 test parse-2 {missing figure} -body {
     wake::parse_log [log_case running_missing.log] $wanted
 } -returnCodes error -result {t16_on missing}
@@ -68,8 +69,9 @@ test parse-6 {failed measure of the transient} -body {
 } -returnCodes error -match glob -result {ngspice: *ready_at_2*}
 test parse-7 {figures of a good transient log} -body {
     set found [wake::parse_log [log_case transient_good.log] [wake::figures]]
-    list [dict get $found settle_us] [dict get $found pd_na] [dict get $found ready_at_2]
-} -result {2.37938 4.47514 1.142513e-5}
+    list [dict get $found settle_us] [dict get $found pd_na] [dict get $found ready_at_2] \
+        [dict get $found gc_kick_1_mv] [dict get $found dip_pct]
+} -result {1.80299 4.89982 1.092513e-5 -13.794 0.769989}
 test parse-8 {empty log} -body {
     wake::parse_log {} $wanted
 } -returnCodes error -result {core_on_ua missing}
@@ -113,6 +115,14 @@ test deck-5 {every include, the sequencer's std cells before it} -body {
 test deck-6 {no placeholder left} -body {
     regexp -inline {@[A-Z_0-9]+@} $deck
 } -result {}
+test deck-9 {GC as KICK ends, against the running value of each wake's mode} -body {
+    list [deck_line $deck {let gc_kick_1_mv =*}] [deck_line $deck {let gc_kick_2_mv =*}] \
+        [deck_line $deck {meas tran kick_fall_2 *}]
+} -result {{let gc_kick_1_mv = 1000*(gc_kick_1 - 0.7194)} {let gc_kick_2_mv = 1000*(gc_kick_2 - 0.7193)} {meas tran kick_fall_2 when v(xdut.xanalog.KICK)=half fall=2}}
+test deck-10 {the dip runs from PRE's end to the end of each wake, and is never negative} -body {
+    list [deck_line $deck {meas tran vref_low_1 *}] [deck_line $deck {meas tran vref_low_2 *}] \
+        [deck_line $deck {let dip_pct =*}]
+} -result {{meas tran vref_low_1 min v(VREF) from=$&pre_end_1 to=6.0u} {meas tran vref_low_2 min v(VREF) from=$&pre_end_2 to=12.5u} {let dip_pct = max(0, max(dip_1_pct, dip_2_pct))}}
 test deck-7 {code 31} -body {
     set other [wake::transient_deck 31 [running] s c h n a g]
     list [deck_line $other {Vt0 *}] [deck_line $other {Vt4 *}]
