@@ -461,7 +461,11 @@ proc model::wake_parameters {p waves vdd temp} {
     dict set p ALIVE_DELAY_NS [expr {1e9 * ($alive_at - $en_at)}]
 
     lassign $pre_us pre_on pre_off
-    dict set p PRE_TAU_NS [expr {1e9 * [fit::step_tau $vref 0.0 $half [expr {$pre_on * 1e-6}]]}]
+    # PRE takes VREF from where it stands: at ff_hot the buffer has already followed VTAP to
+    # 0.44 V by then, since the GC preset lets the core start within the kick
+    set pre_at [expr {$pre_on * 1e-6}]
+    set pre_start [fit::value_at $vref $pre_at]
+    dict set p PRE_TAU_NS [expr {1e9 * [fit::step_tau $vref $pre_start $half $pre_at]}]
 
     # settling after PRE falls
     set final [dc_value $p $temp $vdd $nominal_tap]

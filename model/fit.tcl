@@ -287,6 +287,28 @@ proc fit::crossing {wave level direction start} {
     error "no $direction through $level after $start"
 }
 
+# Value of a wave at a time inside it, between its two nearest samples
+proc fit::value_at {wave time} {
+    set previous {}
+    foreach {t value} $wave {
+        if {$t >= $time} {
+            if {$previous eq {}} {
+                if {$t == $time} {
+                    return $value
+                }
+                break
+            }
+            lassign $previous t0 v0
+            if {$t == $t0} {
+                return $value
+            }
+            return [expr {$v0 + ($value - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous [list $t $value]
+    }
+    error "no sample around $time"
+}
+
 # First-order time constant from the 50 % and 90 % points of a step from start towards
 # final, beginning at time begin
 proc fit::step_tau {wave start final begin} {

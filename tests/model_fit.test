@@ -211,6 +211,13 @@ test crossing-2 {no fall} -body {
 test step-1 {time constant of the rise} -body {
     fit::step_tau $vref 0.0 0.6 0
 } -match close -result {300e-9 3e-9}
+test step-2 {the step starts where the wave stands} -body {
+    set wave {0 0.0 1e-6 0.44 2e-6 0.66}
+    lmap time {0.5e-6 1e-6 0} {format %.6f [fit::value_at $wave $time]}
+} -result {0.220000 0.440000 0.000000}
+test step-3 {no sample around the time} -body {
+    fit::value_at {0 0.0 1e-6 0.44} 2e-6
+} -returnCodes error -result {no sample around 2e-6}
 test tail-1 {time constant of the tail} -body {
     fit::tail_tau $vref 0.6 1e-6 4e-6 5e-4 1e-2
 } -match close -result {300e-9 1e-11}
