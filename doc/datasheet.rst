@@ -110,8 +110,8 @@ first.
 EN1V0 is taken by a latch that is open only while PD is 1, so a change while the macro runs
 takes effect at the next wake, and READY always covers both outputs. The second buffer runs
 while EN is high and the latched EN1V0 is 1. It has no precharge: VREF1V0 follows VTAP up as
-the core starts and settles within READY's count. On the way it overshoots toward VDDA (the
-peak is in the results table), so a load on VREF1V0 should wait for READY.
+the core starts and settles within READY's count. On the way it follows VTAP's own overshoot
+toward VDDA (1151 mV at tt in the CI run below), so a load on VREF1V0 should wait for READY.
 
 .. image:: plots/wake.png
    :alt: VREF, VREF1V0, KICK, PRE and READY during a wake at tt with EN1V0 at 1
@@ -119,9 +119,10 @@ peak is in the results table), so a load on VREF1V0 should wait for READY.
 Results
 -------
 
-Every figure below comes from one CI run, ``.ci/run`` on a clean clone of commit c8ecb63
-(2026-12-27, pinned to two cores of an otherwise idle machine), in which ``signoff run`` judged each row and ended SIGNOFF
-PASS on every configuration. All analog leaves and the second buffer are drawn and simulated
+Every figure below comes from one CI run, ``.ci/run`` on a clean clone of commit 8602aff
+(2026-12-27, pinned to two cores of an otherwise idle machine), in which ``signoff run`` judged
+each row and ended SIGNOFF PASS on every leaf's configuration and SIGNOFF OPEN on crabgap,
+whose one failed row, wake_dip at ss_cold, is in signoff/pending. All analog leaves and the second buffer are drawn and simulated
 as extracted: the core as the project's netlist of ``make pex``, the others as signoff
 extracts them. The wake and start-up benches also run the sequencer as the kit's std-cell
 transistors; signoff's tables label the start-up rows "schematic" and the others
@@ -144,87 +145,87 @@ that corner.
      - Bench
    * - Box TC, 0 to 85 C, mid code (worst supply)
      - at most 80 ppm/C
-     - 3.26
-     - 16.33
-     - 11.69
+     - 2.76
+     - 16.38
+     - 9.09
      - tc
    * - Box TC, 30 mismatch samples (worst)
      - at most 120 ppm/C
-     - 42.54 (sample 9)
+     - 43.62 (sample 9)
      - not run
      - not run
      - tc
    * - Box TC of the core alone (worst supply, row core_tc_box of crabgap_core.toml)
      - at most 80 ppm/C
-     - 3.17
-     - 16.34
-     - 11.21
+     - 2.67
+     - 16.39
+     - 8.62
      - tc (core deck)
    * - Error after the R3 code search, 27 C, both outputs on
      - at most 0.4 %
-     - 0.099
-     - 0.1293
-     - 0.115
+     - 0.0986
+     - 0.1290
+     - 0.1156
      - trim
    * - Error after the R3 code search, trim leaf drawn (row trim_trimmed_error of crabgap_trim.toml)
      - at most 0.4 %
-     - 0.0987
-     - 0.129
-     - 0.1157
+     - 0.0985
+     - 0.1289
+     - 0.1161
      - trim (trim config)
    * - Error after the R3 code search, 30 mismatch samples (worst)
      - at most 0.4 %
-     - 0.2156 (sample 25)
+     - 0.2292 (sample 9)
      - not run
      - not run
      - trim
    * - VREF1V0 error after the R3 and TRIM1V0 searches, 27 C (project row vref1v0_level)
      - at most 0.5 %
-     - 0.1018
-     - 0.1149
-     - 0.0944
+     - 0.0867
+     - 0.0957
+     - 0.1067
      - trim
    * - VREF1V0 error after both searches, 30 mismatch samples (worst)
      - at most 0.5 %
-     - 0.1290 (sample 12)
+     - 0.1281 (sample 9)
      - not run
      - not run
      - trim
    * - Line, 1.14 to 1.32 V, 27 C
      - at most 2 mV
-     - 0.348
+     - 0.347
      - 0.447
      - 0.271
      - line
    * - VREF1V0 line, 1.14 to 1.32 V, 27 C (project row)
      - at most 3.3 mV
-     - 0.536
-     - 0.674
-     - 0.438
+     - 0.521
+     - 0.657
+     - 0.418
      - line1v0
    * - PSRR at 10 kHz, 5 pF
      - at least 40 dB
-     - 43.66
-     - 42.07
-     - 45.56
+     - 43.59
+     - 41.97
+     - 45.51
      - psrr
    * - VREF1V0 PSRR at 10 kHz, 5 pF (project row)
      - at least 40 dB
-     - 43.51
-     - 41.97
-     - 45.29
+     - 42.79
+     - 41.11
+     - 45.34
      - psrr1v0
    * - VREF1V0 box TC, 0 to 85 C, mid codes (worst supply, project row)
      - at most 80 ppm/C
-     - 5.43
-     - 13.03
-     - 12.91
+     - 5.14
+     - 13.18
+     - 11.99
      - tc1v0
    * - VREF settled within 0.5 % after PD falls (worse of two wakes)
      - at most 5 us
-     - 2.38
-     - 3.5
-     - 2.17
+     - 2.30
+     - 2.61
+     - 2.02
      - wake
    * - READY after PD falls
      - at most 5 us
@@ -234,39 +235,45 @@ that corner.
      - wake
    * - VREF at READY against its running value (worse of two wakes)
      - at most 0.5 %
-     - 0.0182
-     - 0.1541
-     - 0.0182
+     - 0.0021
+     - 0.0111
+     - 0.0007
      - wake
    * - VREF1V0 at READY against its running value (project row)
      - at most 0.5 %
-     - 0.0036
-     - 0.1286
-     - 0.0001
+     - 0.0015
+     - 0.0006
+     - 0.0004
      - wake
    * - VREF at the end of each wake against its running value (project row, SR-1)
      - at most 0.5 %
-     - 0.0115
-     - 0.0155
-     - 0.0158
+     - 0.0009
+     - 0.0002
+     - 0.0005
      - wake
    * - VREF settled within 0.5 % in the second wake, EN1V0 at 0, after a short PD (project row, SR-2)
      - at most 5 us
-     - 2.38
-     - 1.96
-     - 2.17
+     - 2.25
+     - 2.51
+     - 2.02
      - wake
    * - ALIVE in the short PD between the two wakes (project row, SR-2), V
      - -0.05 to 0.1 V
-     - 4.8e-6
-     - 5.3e-6
-     - 5.7e-6
+     - 4.8e-06
+     - 5.3e-06
+     - 5.6e-06
      - wake
    * - VREF before PRE falls against VDDA/2 (project row precharge_level, RV-5)
      - at most 5 %
-     - 0.62
-     - 2.17
+     - 0.60
+     - 3.53
      - 0.13
+     - wake
+   * - VREF's lowest value after PRE ends, below its running value (project row wake_dip, RV-19; pending at ss_cold)
+     - at most 3 %
+     - 1.34
+     - 9.46
+     - 0.0015
      - wake
    * - Settled VREF, mid code (row at tt only)
      - 594 to 606 mV
@@ -276,13 +283,13 @@ that corner.
      - wake
    * - Supply current, EN1V0 at 0 (VDDA and VDDD; row at tt only)
      - at most 40 uA
-     - 35.0
+     - 35.00
      - not run
      - not run
      - wake
    * - Supply current with both outputs (project row at tt only)
      - at most 55 uA
-     - 48.21
+     - 50.99
      - not run
      - not run
      - wake
@@ -290,7 +297,7 @@ that corner.
      - at most 200 nA
      - not run
      - not run
-     - 136.3
+     - 141.5
      - wake
    * - Sequencer's VDDD current in power-down, CLK running (project row at ff_hot only, RV-17)
      - at most 1.5 uA
@@ -300,28 +307,34 @@ that corner.
      - wake
    * - Buffer phase margin, 5 pF, double injection
      - at least 60 deg
-     - 78.7
-     - 92.6
-     - 72.3
+     - 78.6
+     - 92.2
+     - 72.2
      - bufloop
    * - Buffer phase margin, buffer config (row buf_phase_margin of crabgap_buf.toml)
      - at least 60 deg
-     - 78.7
-     - 92.3
-     - 72.3
+     - 78.5
+     - 92.1
+     - 72.2
      - bufloop (buffer config)
    * - Second buffer phase margin, 5 pF (project row)
      - at least 60 deg
-     - 73.1
-     - 73.2
-     - 73.0
+     - 65.2
+     - 64.9
+     - 65.0
      - bufloop1v0
    * - Second buffer phase margin, its own configuration (buf1v0_phase_margin)
      - at least 60 deg
-     - 73.1
-     - 73.2
-     - 73.0
+     - 65.1
+     - 64.9
+     - 65.0
      - bufloop1v0 (its config)
+   * - VREF1V0 overshoot on a 10 mV input step, worse edge (project row vref1v0_step_overshoot, RV-16)
+     - at most 5 %
+     - 3.60
+     - 3.66
+     - 1.91
+     - step
    * - PTAT loop phase margin, double injection
      - at least 45 deg
      - 83.0
@@ -332,49 +345,49 @@ that corner.
      - at least 45 deg
      - 66.8
      - 67.7
-     - 67.3
+     - 67.4
      - coreloop
    * - CTAT loop phase margin, OTA config (row ota_ctat_loop_phase_margin of crabgap_ota.toml)
      - at least 45 deg
      - 66.8
      - 67.7
-     - 67.3
+     - 67.4
      - coreloop (OTA config)
    * - VREF 20 us after PD falls, no clock, supply ramped from 0 V
      - 552 to 648 mV
-     - 596.6
+     - 596.7
      - 598.9
-     - 594.7
+     - 594.8
      - startup
    * - VREF 20 us after PD falls, start-up config (row startup_core_startup of crabgap_startup.toml)
      - 552 to 648 mV
-     - 596.6
+     - 596.7
      - 598.9
-     - 594.7
+     - 594.8
      - startup (start-up config)
    * - Noise, 10 Hz to 100 kHz, estimated from .noise (stretch)
      - at most 150 uV rms
-     - 154.2
+     - 154.31
      - not run
      - not run
      - noise
    * - Real-number model against transistors, worst over 0 to 85 C
      - at most 1 mV
-     - 0.0821
-     - 0.0811
-     - 0.1474
+     - 0.0450
+     - 0.0775
+     - 0.0292
      - model
    * - Model's VREF1V0 against transistors, 0 to 85 C (project row)
      - at most 1 mV
-     - 0.0988
-     - 0.1273
-     - 0.0948
+     - 0.0758
+     - 0.1277
+     - 0.0534
      - model
    * - Real-number model's box TC, 0 to 85 C (project row model_tc_box, RV-8)
      - at most 80 ppm/C
-     - 3.6
-     - 18.2
-     - 8.72
+     - 3.58
+     - 18.19
+     - 9.18
      - model
    * - Sequencer bench failures, of its checks (Icarus, RTL and model)
      - none
@@ -413,13 +426,17 @@ that corner.
      - not run
      - flow
 
-The wake bench also printed the core's own settling time to 0.2 % (2.66, 3.71 and 2.41 us at
-tt, ss_cold and ff_hot), the sequencer's VDDD current after READY (0.152, 0.108 and 0.875 uA)
-and in power-down with the clock running (0.150, 0.107 and 0.771 uA), and VREF1V0's peak in
-the wake (1162, 998 and 1266 mV). The second buffer loads VTAP with its input pair's gates and
-takes IB_BUF through a switch, but the off NMOS of the switch on its cascode gates leaks from
-VTAP at ff_hot, which took VREF's box TC there from 8.65 to 11.69 ppm/C. EN1V0 cannot reach the
-analog part while PD is 1, so the power-down current is the same with EN1V0 at 0.
+The wake bench also printed the core's own settling time to 0.2 % (2.54, 2.85 and 2.23 us at
+tt, ss_cold and ff_hot), the sequencer's VDDD current after READY (0.152, 0.108 and 0.874 uA)
+and in power-down with the clock running (0.150, 0.107 and 0.771 uA), GC against its running
+value as KICK ends (-43, +61 and -6 mV in the first wake) and VREF1V0's peak in the wake
+(1151, 1087 and 1264 mV). At ss_cold PRE leaves VREF at 550 mV, VDDA/2 less the divider's
+error, which is 8 % under the running value, so the dip row wake_dip is missed there
+(signoff/pending) although VREF falls only 1.3 % below that level once PRE ends. The second
+buffer loads VTAP with its input pair's gate alone, and its cascodes take a bias of their
+own: with the second output off, VREF's box TC at ff_hot is 9.09 ppm/C, the same as with the
+buffer cut from VTAP (9.11). EN1V0 cannot reach the analog part while PD is 1, so the
+power-down current is the same with EN1V0 at 0.
 
 Model
 -----
@@ -447,19 +464,19 @@ compares it with a separate transistor sweep of the whole analog macro from 0 to
      - ff_hot
      - Limit
    * - Model against transistors, worst over 0 to 85 C (mV)
-     - 0.0447
-     - 0.0768
-     - 0.0325
+     - 0.0450
+     - 0.0775
+     - 0.0292
      - at most 1
    * - Box TC, model (ppm/C)
-     - 3.59
-     - 18.20
-     - 8.72
+     - 3.58
+     - 18.19
+     - 9.18
      - at most 80 (model_tc_box)
    * - Box TC, transistors (ppm/C)
-     - 2.48
-     - 16.14
-     - 8.65
+     - 2.47
+     - 16.13
+     - 9.09
      -
    * - Fitted R3/R1 and R3/R2
      - 4.500, 0.5745
@@ -468,8 +485,8 @@ compares it with a separate transistor sweep of the whole analog macro from 0 to
      -
 
 The figures of this table are those of the model bench runs of ``make model-records``
-(2026-12-26 11:42 to 11:45 UTC, one ``signoff sim -j 1 signoff/crabgap.toml model`` a
-corner, every leaf drawn); the CI run's own figures are in the results table above.
+(2026-12-27 09:19 to 09:22 UTC on 8602aff, one ``signoff sim -j 1 signoff/crabgap.toml
+model`` a corner, every leaf drawn); the CI run's own figures are in the results table above.
 
 Records too long for CI come from the model (``make model-records``, the same runs, each
 corner fitted by its own model bench run):
@@ -485,14 +502,14 @@ corner fitted by its own model bench run):
    * - VREF at codes 0 and 31 (mV)
      - 552.47, 638.10
      - 554.47, 640.43
-     - 550.76, 636.08
+     - 550.73, 636.06
    * - Step per code (mV)
      - 2.762
      - 2.773
      - 2.752
    * - Change at code 16 over 1.14 to 1.32 V (mV)
-     - 0.343
-     - 0.446
+     - 0.345
+     - 0.445
      - 0.265
    * - READY after PD falls, both wakes (us)
      - 3.929
@@ -565,6 +582,59 @@ have not been repeated on the drawn leaves. The wake at trim codes 0 and 31 at s
 ff_hot was run on the drawn leaves (``make dr8``, 2026-12-26 10:52 UTC) and met every wake
 row: VREF settled at 3.20 and 3.19 us at ss_cold and at 2.04 us at ff_hot (codes 0 and 31), READY came at 3.925 us, and VREF was at most 0.051 % from its final value then. doc/design_notes.rst, Corners outside CI, has every run.
 
+Step response
+-------------
+
+The step bench drives both buffers' inputs together from the running VTAP through 1 kOhm with
+10 ns edges, 5 pF on each output: 10 mV up and back, then 100 mV down and back, since a
+100 mV step up would ask VREF1V0 for more than a 1.14 V supply gives. Overshoot is in % of
+each edge's own change, and settling is to 0.5 % of it, from the start of the input edge.
+From the CI run above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Edge, overshoot (%) / settling (us)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VREF1V0, 10 mV up (16.7 mV at the output)
+     - 3.27 / 0.69
+     - 3.35 / 0.83
+     - 1.56 / 0.54
+   * - VREF1V0, 10 mV down
+     - 3.60 / 0.70
+     - 3.66 / 0.84
+     - 1.91 / 0.55
+   * - VREF1V0, 100 mV down
+     - 0.95 / 0.77
+     - 0.43 / 0.89
+     - 1.03 / 0.60
+   * - VREF1V0, 100 mV back up
+     - 0.08 / 0.68
+     - 0.51 / 0.47
+     - 0.00 / 0.52
+   * - VREF, 10 mV up
+     - 0.26 / 0.21
+     - 0.00 / 0.42
+     - 1.17 / 0.25
+   * - VREF, 10 mV down
+     - 0.29 / 0.21
+     - 0.00 / 0.42
+     - 1.37 / 0.26
+   * - VREF, 100 mV down
+     - 0.46 / 0.19
+     - 0.02 / 0.41
+     - 2.78 / 0.28
+   * - VREF, 100 mV back up
+     - 0.19 / 0.25
+     - 0.00 / 0.45
+     - 0.63 / 0.25
+
+A column ADC's sampling kick is the same kind of event after READY: both outputs recover
+within a microsecond without ringing.
+
 Area and layout
 ---------------
 
@@ -583,9 +653,10 @@ with zero errors and LVS against its schematic, each in its own configuration:
      - npn 16:128 as a centre block inside a ring of dummies; R1, R2 and R3 of one rppd unit
        on one centroid; PMOS mirror legs on one centroid
    * - crabgap_buf1v0
-     - 30983
+     - 40897
      - input pair ABBA and its cascodes with end dummies, mirror side by side with dummies,
-       the 6 upper and 9 lower string units in one row on one centroid with end dummies
+       the 6 upper and 9 lower string units in one row on one centroid with end dummies, the
+       cascode bias's mirror on one centroid and its 21 string units in a row with end dummies
    * - crabgap_buf
      - 10781
      - input pair ABBA with end dummies, mirror side by side with dummies, output stage
@@ -594,7 +665,7 @@ with zero errors and LVS against its schematic, each in its own configuration:
      - 5159
      - none; 32 tap gates in a row along the tap lines
    * - crabgap_startup
-     - 3931
+     - 2948
      - none
    * - crabgap_ota
      - 1779

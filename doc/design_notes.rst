@@ -2052,3 +2052,140 @@ By the lines of the plan's CI budget, the same profile gives:
      -
      - 3.6
      - 13
+
+Trim runs from the operating point before
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic leaves with the repaired start-up block and second buffer, the 30-sample
+trim run (``signoff sim -j 2 --out DIR --schematic signoff/crabgap.toml trim --samples 30``,
+2026-12-27 07:56 UTC) gave no figure for sample 2: its second ``op`` (code 15) failed dynamic
+and true gmin stepping, source stepping and the transient fallback, on a singular inner node
+of an R3 unit. Nodesets on the taps from the first run made sample 2 finish, but then samples
+3 and 24 failed the same way at code 19. Each run after the first now writes every node
+voltage of its operating point (``print all`` to a file) and the next run sets all of them as
+nodesets, since the two runs differ by a few taps and the buffers' inputs. The 30 samples
+then finished (about 08:02 UTC), worst error_pct 0.2284 % (sample 25) and error1v0_pct 0.1236 %
+(sample 10) on the schematic leaves.
+
+GC preset at a wake (RV-19)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake bench now prints GC minus its running value as KICK ends (gc_kick_1_mv,
+gc_kick_2_mv), VREF's lowest value after PRE ends against its running value (dip_1_pct,
+dip_2_pct, and dip_pct for the project row wake_dip, at most 3 %), and the part of that dip
+below the level PRE left (fall_1_pct, fall_2_pct). On the drawn leaves before the repair
+(``signoff sim signoff/crabgap.toml wake --corner C``, 2026-12-27 07:05 to 07:25 UTC), GC sat
+16.9, 162.4 and -58.6 mV from its running value at tt, ss_cold and ff_hot in the first wake,
+and the dip was 0.78, 32.68 and 0.00 %.
+
+At ss_cold only the preset's 80x trickle copy pulled GC down for nearly all of KICK, since
+the 20x PTAT mirror had 4 um gates charged from a 0.5 uA copy, and at ff_hot the trickle share,
+still on after ALIVE, set GC 37 mV low. The mirror is now 0.5 um long, the trickle share is a
+larger slew assist (about 240x) with switches of its own on KICK and ALIVE_N, so from ALIVE on
+the PTAT copy alone sets the replica, and the replica is 19/0.5 um. A development deck of
+crabgap_analog driven from sources at the sequencer's timing (schematic leaves, 07:08 to 07:38
+UTC) gave GC within -12.1, +21.0 and -5.3 mV of its running value when KICK ends, against
++7.5, +140.8 and -37.0 before. With KICK held high on a running core GC stays within 8 mV of
+its own level. Switches 10 um wide on the assist path added 22 to 26 nA of power-down current
+at ff_hot through their off leakage, so they are 2 um wide.
+
+The whole macro on the schematic leaves (``signoff sim signoff/crabgap.toml wake --corner C
+--schematic``, 08:00 to 08:12 UTC) settles in 1.80 us at tt and 2.12 us at ss_cold, against
+3.50 us before, and VREF no longer falls below the level that PRE leaves (fall_1_pct 0.11 %
+at ss_cold, where it fell from 557 to 397 mV before). The dip row is still missed at ss_cold
+(7.54 %): at 1.14 V PRE holds VREF at VDDA/2 less the divider's error, 554 mV, which is
+already 7 % under the running 599 mV, so the dip there measures the precharge level and not
+the core. This is the row's first recorded attempt, and it stays in signoff/pending.
+
+On the drawn leaves, in the CI run of 8602aff (2026-12-27 08:51 to 09:18 UTC), GC lands -43,
++61 and -6 mV from its running value when KICK ends in the first wake, against -12, +21 and
+-5 mV on the schematic: the drawn start-up block's wiring slows the replica at ss_cold.
+wake_settle is 2.30, 2.61 and 2.02 us at tt, ss_cold and ff_hot (3.50 us at ss_cold before),
+so ss_cold misses the 2.5 us that the repair aims at, and the dip is 1.34, 9.46 and 0.0015 %,
+of which 1.31 and 1.27 % at tt and ss_cold lie below the level that PRE leaves. Both stay in
+signoff/pending with this first attempt's figures. With the
+CTAT leg on early, the PTAT loop's own tail shows: GP falls 40 to 60 mV below its running
+value during the kick, and T16 now overshoots by up to 28 to 33 % while PRE still holds
+VREF, against 6.4 % at tt before. No row reads that overshoot, and VREF1V0 follows it (its
+wake peak stays near 1.16 V at tt).
+
+Cascode bias of the second buffer (RV-15)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second buffer's cascode gates were switched to VTAP, and the off NMOS of that switch
+leaked from VTAP at ff_hot. They now take CASG from a copy of IB (about 1.1 uA) into 21 rhigh
+units of 33 kOhm, which puts CASG at 0.72 to 0.75 V at the three corners and 0.65 to 0.81 V at
+the crossings, between the input pair's saturation edge and the cascodes'. With the switch
+gone, the off pair still drew 0.54 nA of gate current from VTAP at ff_hot, since its tail
+sank to 0.18 V, which was worth 0.7 ppm/C, so xmpu4 holds the tail at VDDA while the buffer is
+off. On the drawn leaves (``signoff sim signoff/crabgap.toml tc --corner ff_hot`` and ``psrr
+--corner ss_cold``, 2026-12-27 08:08 UTC), VREF's box TC at ff_hot with EN1V0 at 0 is 9.09
+ppm/C at 1.32 V, against 11.69 before; the same deck with the second buffer's input cut from
+VTAP gives 9.11, and with its bias cut as well 9.11, so the off buffer no longer moves VREF.
+The 8.65 ppm/C that the buffer was to be held within 0.3 of was read before other leaves
+changed, and today's leaves without the buffer give 9.11. VREF's PSRR at ss_cold with EN1V0 at
+0 is 41.97 dB against 42.07 before, and 42.12 with the buffer's input cut from VTAP: the off
+gate, whose source is now at VDDA, carries 0.15 dB of ripple into VTAP. Both figures are in
+signoff/pending.
+
+Large-signal response of the second buffer (RV-16)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bench/step.sp (DR-19) runs crabgap_analog's leaves with both buffers' inputs cut from VTAP and
+driven together from the running VTAP through 1 kOhm with 10 ns edges: 10 mV up and back, then
+100 mV down and back, 1.5 us each, 5 pF on each output. It prints each edge's overshoot and
+settling to 0.5 % for both outputs, and the project row vref1v0_step_overshoot holds the worse
+small edge of VREF1V0 to at most 5 %. A 2 ns step limit is needed: with 5 ns the ringing edges
+read up to 4 points more overshoot than at reltol 1e-5. On the drawn leaves before the repair
+(07:21 UTC) VREF1V0 overshot the 10 mV step by 39.6, 43.4 and 36.8 % at tt, ss_cold and
+ff_hot, and the 100 mV step up by 58 to 78 %, ringing at about 6.5 MHz; VREF stayed within
+4.2 % on every edge.
+
+There were two causes. With CASG on VIN, each input step reached VOUT through the cascodes
+and Cc. And on a fast rise of VOUT, Cc's current into drain2 cut xm2c off, which left the
+pair's 1 uA alone there. The new bias removes the first path, and sinks xmx1 and xmx2 (4/16
+um) give each cascode about 0.6 uA more than its input device. The mirror xm3/xm4 carries that
+current, so it grew to 24/4 um to hold its share of the offset, which cost 7 deg of margin on
+the schematic. The buffer takes 2.8 uA more at tt (supply_current_both 50.99 uA on the
+schematic wake at tt). On the schematic leaves the small steps then overshot by at most
+0.0001 %, and on the drawn leaves (08:08 UTC) by 3.60, 3.66 and 1.91 % at tt, ss_cold and
+ff_hot, with a phase margin of 65.2, 64.9 and 65.0 deg (bufloop1v0). Most of the 9 deg that
+the drawing costs sits in the tap tree's wiring (VFB, TAP, T0 to T7), which this change did
+not move: without that wiring's capacitance the drawn block has 73.2 deg at ss_cold. In the
+wake at tt VREF1V0 no longer rings; it dips once to 0.89 V where it fell to 0.73 V before. Its
+peak stays near 1.15 V because it follows VTAP's own overshoot (above).
+
+Drawing the changed leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+crabgap_startup is 82.6 by 35.65 um now, against 110.14 by 35.65, since the 4 um mirror
+gates are gone. crabgap_buf1v0 is 253.78 by 161.15 um, against 201.78 by 153.55: the
+cascode bias's 21 rhigh units are a row of their own with a dummy at each end, under Cc, and
+xmcb2/xmcb3 share one centroid. Its first DRC run failed LU.b with 14 markers, since the
+lower NMOS row grew past the substrate tie between the rows and left the tap tree's NMOS more
+than 20 um from a tie; the tie now runs the length of the longer row. Both blocks pass the
+kit's DRC, LVS and the project's own rules in their configurations.
+
+Model fit at ff_hot
+~~~~~~~~~~~~~~~~~~~
+
+The first CI run with the repaired start-up block (clean clone of e682afa, 2026-12-27 08:13
+to 08:45 UTC) ended ``271 passed, 1 failed``: the model bench gave no figure at ff_hot
+("no rise through 0.33 after 1.1e-6"), so model_tc_box and model_vref1v0_vs_transistors had
+no value there and the fault r1_units_miscounted could catch nothing. bench/model.tcl fitted
+PRE's time constant to a step of VREF from 0 V, but with GC preset in time the core now
+starts within the kick at ff_hot and the buffer follows VTAP to 0.44 V before PRE begins.
+The fit now takes the step from VREF's value as PRE begins (fit::value_at), as the
+real-number model's approach() already does, and the run of 8602aff passed.
+
+Profile with the repairs
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of 8602aff above, under ``../shared/tools/cpu-profile OUT taskset -c 0,1 bash
+.ci/run`` on a clean clone with an empty HOME and nothing else on the machine, ended ``274
+passed, 0 failed`` in 27.0 minutes of wall time and 51.8 CPU-minutes, 48.2 of them in
+ngspice. The wake took 21.7 CPU-minutes (7.2 at worst, at ff_hot), trim 3.7, and the new
+step bench 1.1 for its three corners. The run of e682afa half an hour before took 32.1
+minutes and 61.7 CPU-minutes on the same benches, its wake 28.4 (9.5 at ss_cold), so two
+profiles of one idle machine can differ by a sixth; both are within the budget.
+

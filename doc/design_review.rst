@@ -8,10 +8,8 @@ added RV-1 to RV-6. A review of the landing that drew the core added RV-7 to RV-
 plan of the second output added DR-10 to DR-14, of which DR-11 and DR-13 belong to the
 curvature-corrected variant. The review of the landing with the second output added RV-13
 to RV-19, and that of the plan for CI and the second output's repairs DR-15 to DR-19; RV-15,
-RV-16, RV-19 and DR-19 belong to the repairs of the second output and the wake, not yet made.
-This
-table keeps each finding with its failing case, its severity,
-the fix and the run that covers it today. "Not yet run" means the run belongs to the corner
+RV-16, RV-19 and DR-19 are the repairs of the second output and the wake. This table keeps
+each finding with its failing case, its severity, the fix and the run that covers it today. "Not yet run" means the run belongs to the corner
 work and has not been made.
 
 .. list-table::
@@ -276,6 +274,27 @@ work and has not been made.
        rows are the worse of the two, each against the running value in its own mode.
      - wake at every corner in CI. At ss_cold the wake with both outputs is the worse
        (wake_settle 3.50 us against 1.96 us).
+   * - RV-15
+     - The second buffer's cascode gates were switched to VTAP, and at ff_hot the off NMOS
+       leaked from it: VREF's box TC went from 8.65 to 11.69 ppm/C with the second output
+       off.
+     - a load on VTAP
+     - The cascodes take CASG from a copy of IB into 21 rhigh units, and xmpu4 holds the off
+       pair's tail at VDDA, whose gate otherwise drew 0.54 nA from VTAP at ff_hot.
+     - tc at ff_hot in CI (EN1V0 at 0): 9.09 ppm/C on the drawn leaves of 8602aff, and 9.11
+       with the second buffer cut from VTAP and IB_BUF (design notes, Cascode bias of the
+       second buffer). The asked 8.65 within 0.3 and PSRR at ss_cold of 42.07 dB (41.97
+       dB, 0.15 dB of it through the off input gate) stay in signoff/pending.
+   * - RV-16
+     - VREF1V0 rose to 1.16 V, fell to 0.78 V and rang at 2.5 MHz in the wake at tt, with
+       73 deg of small-signal margin.
+     - the second output rings
+     - CASG no longer follows VIN, so an input step no longer reaches VOUT through the
+       cascodes and Cc, and sinks xmx1/xmx2 keep each cascode on when Cc's current comes
+       into it on a fast rise.
+     - step bench at every corner in CI, project row vref1v0_step_overshoot (at most 5 %):
+       3.60, 3.66 and 1.91 % on the drawn leaves of 8602aff, against 39.6, 43.4 and 36.8 %
+       before. VREF1V0's wake peak (1151 mV at tt) now follows VTAP's own overshoot.
    * - RV-17
      - With the chip's clock running, every flop toggled through power-down: VDDD drew 2.95
        uA at tt and 4.56 uA at ff_hot.
@@ -291,6 +310,19 @@ work and has not been made.
      - One results table from one complete clean-clone run.
      - the README and the datasheet: the two-core run of c8ecb63 above, with the eight-core
        run of the same commit (11.8 min).
+   * - RV-19
+     - At ss_cold GC sat 0.16 V above its running value when KICK ended, the CTAT leg was
+       still off, OTA2 slewed GC into its capacitor, and VREF fell from its precharge of 558
+       mV to 404 mV after PRE; the wake took 3.42 us.
+     - the wake has slowed
+     - The GC preset's PTAT mirror is 0.5 um long, and its trickle share is a slew assist
+       that ends when ALIVE rises, so the PTAT copy alone sets the replica.
+     - wake at every corner in CI, which prints GC at KICK's end and VREF's dip after PRE,
+       with the project row wake_dip (at most 3 %). On the drawn leaves of 8602aff GC lands
+       -43, +61 and -6 mV from its running value, VREF falls at most 1.3 % below the level
+       PRE leaves at tt and ss_cold, and wake_settle is 2.30, 2.61 and 2.02 us. wake_dip
+       stays missed at ss_cold (9.46 %), where PRE's VDDA/2 is itself 8 % under the running
+       VREF, and 2.61 us is over the 2.5 us aimed at (signoff/pending).
    * - DR-15
      - The locked rows read the supply currents from iq, which the merged wake removes.
      - breaks supply_current_on and supply_current_pd
@@ -315,3 +347,11 @@ work and has not been made.
        1162 s of the profile of a2c5b26 were read on a loaded machine. A 50 ns step limit
        gained 7 % and moved figures, and a 10 ns limit and trtol 30 stopped on "timestep too
        small", so neither is used (design notes, Time of the merged wake).
+   * - DR-19
+     - A 100 mV up step from 0.600 V asks VREF1V0 for 1.167 V, above VDDA at ss_cold, so it
+       measures clipping.
+     - the step figure measures clipping
+     - The step bench steps 10 mV up and back, then 100 mV down from the running point and
+       back.
+     - bench/step.sp at every corner in CI; every edge's overshoot and settling in the
+       datasheet (Step response).

@@ -36,14 +36,14 @@ code.
 
 ## Results
 
-The figures below are from one complete CI run, `.ci/run` on a clean clone of commit c8ecb63
+The figures below are from one complete CI run, `.ci/run` on a clean clone of commit 8602aff
 with an empty HOME (`make build`, then `make test`), pinned to two cores with `taskset -c 0,1`
-under ../shared/tools/cpu-profile on an otherwise idle machine (2026-12-27 06:33 to 06:59
-UTC). It ended `266 passed, 0 failed` with SIGNOFF PASS on all seven configurations, in 26.3
-min of wall time and 50.1 CPU-minutes in all, 46.5 of them in ngspice, within the CI budget
-of 65 minutes and 120 CPU-minutes on two cores. On all eight cores a clean clone of the same
-commit ended the same way in 11.8 min (53.0 CPU-minutes). doc/design_notes.rst, Profile of
-CI on an idle machine, has the profile by bench. signoff wrote the figures to
+under ../shared/tools/cpu-profile on an otherwise idle machine (2026-12-27 08:51 to 09:18
+UTC). It ended `274 passed, 0 failed`, with SIGNOFF PASS on the six leaf configurations and
+SIGNOFF OPEN on crabgap, whose one failed row (wake_dip at ss_cold) is in signoff/pending, in
+27.0 min of wall time and 51.8 CPU-minutes in all, 48.2 of them in ngspice, within the CI
+budget of 65 minutes and 120 CPU-minutes on two cores (doc/design_notes.rst, Profile with
+the repairs, and Profile of CI on an idle machine for the profile by bench). signoff wrote the figures to
 build/signoff/CONFIG/spec/values.csv. All are ngspice 45 runs with the kit's models, except
 the model, sequencer and flow rows, which are Icarus and OpenROAD runs of the same CI run.
 doc/datasheet.rst has the same figures with the mismatch, crossing and model records and the
@@ -69,45 +69,47 @@ run takes the predicted pair, and the figures are that run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Box TC, 0 to 85 C, mid code (worst supply) | at most 80 ppm/C | 3.26 | 16.33 | 11.69 | tc |
-| Box TC, 30 mismatch samples (worst) | at most 120 ppm/C | 42.54 (sample 9) |  |  | tc |
-| Box TC of the core alone (worst supply, row core_tc_box of crabgap_core.toml) | at most 80 ppm/C | 3.17 | 16.34 | 11.21 | tc (core deck) |
-| Error after the R3 code search, 27 C, both outputs on | at most 0.4 % | 0.0990 | 0.1293 | 0.1150 | trim |
-| Error after the R3 code search, trim leaf drawn (row trim_trimmed_error of crabgap_trim.toml) | at most 0.4 % | 0.0987 | 0.1290 | 0.1157 | trim (trim config) |
-| Error after the R3 code search, 30 mismatch samples (worst) | at most 0.4 % | 0.2156 (sample 25) |  |  | trim |
-| VREF1V0 error after the R3 and TRIM1V0 searches, 27 C (project row vref1v0_level) | at most 0.5 % | 0.1018 | 0.1149 | 0.0944 | trim |
-| VREF1V0 error after both searches, 30 mismatch samples (worst) | at most 0.5 % | 0.1290 (sample 12) |  |  | trim |
-| Line, 1.14 to 1.32 V, 27 C | at most 2 mV | 0.348 | 0.447 | 0.271 | line |
-| VREF1V0 line, 1.14 to 1.32 V, 27 C (project row) | at most 3.3 mV | 0.536 | 0.674 | 0.438 | line1v0 |
-| PSRR at 10 kHz, 5 pF | at least 40 dB | 43.66 | 42.07 | 45.56 | psrr |
-| VREF1V0 PSRR at 10 kHz, 5 pF (project row) | at least 40 dB | 43.51 | 41.97 | 45.29 | psrr1v0 |
-| VREF1V0 box TC, 0 to 85 C, mid codes (worst supply, project row) | at most 80 ppm/C | 5.43 | 13.03 | 12.91 | tc1v0 |
-| VREF settled within 0.5 % after PD falls (worse of two wakes) | at most 5 us | 2.38 | 3.50 | 2.17 | wake |
+| Box TC, 0 to 85 C, mid code (worst supply) | at most 80 ppm/C | 2.76 | 16.38 | 9.09 | tc |
+| Box TC, 30 mismatch samples (worst) | at most 120 ppm/C | 43.62 (sample 9) |  |  | tc |
+| Box TC of the core alone (worst supply, row core_tc_box of crabgap_core.toml) | at most 80 ppm/C | 2.67 | 16.39 | 8.62 | tc (core deck) |
+| Error after the R3 code search, 27 C, both outputs on | at most 0.4 % | 0.0986 | 0.1290 | 0.1156 | trim |
+| Error after the R3 code search, trim leaf drawn (row trim_trimmed_error of crabgap_trim.toml) | at most 0.4 % | 0.0985 | 0.1289 | 0.1161 | trim (trim config) |
+| Error after the R3 code search, 30 mismatch samples (worst) | at most 0.4 % | 0.2292 (sample 9) |  |  | trim |
+| VREF1V0 error after the R3 and TRIM1V0 searches, 27 C (project row vref1v0_level) | at most 0.5 % | 0.0867 | 0.0957 | 0.1067 | trim |
+| VREF1V0 error after both searches, 30 mismatch samples (worst) | at most 0.5 % | 0.1281 (sample 9) |  |  | trim |
+| Line, 1.14 to 1.32 V, 27 C | at most 2 mV | 0.347 | 0.447 | 0.271 | line |
+| VREF1V0 line, 1.14 to 1.32 V, 27 C (project row) | at most 3.3 mV | 0.521 | 0.657 | 0.418 | line1v0 |
+| PSRR at 10 kHz, 5 pF | at least 40 dB | 43.59 | 41.97 | 45.51 | psrr |
+| VREF1V0 PSRR at 10 kHz, 5 pF (project row) | at least 40 dB | 42.79 | 41.11 | 45.34 | psrr1v0 |
+| VREF1V0 box TC, 0 to 85 C, mid codes (worst supply, project row) | at most 80 ppm/C | 5.14 | 13.18 | 11.99 | tc1v0 |
+| VREF settled within 0.5 % after PD falls (worse of two wakes) | at most 5 us | 2.30 | 2.61 | 2.02 | wake |
 | READY after PD falls | at most 5 us | 3.925 | 3.925 | 3.925 | wake |
-| VREF at READY against its running value (worse of two wakes) | at most 0.5 % | 0.0182 | 0.1541 | 0.0182 | wake |
-| VREF1V0 at READY against its running value (project row) | at most 0.5 % | 0.0036 | 0.1286 | 0.0001 | wake |
-| VREF at the end of each wake against its running value (project row, SR-1) | at most 0.5 % | 0.0115 | 0.0155 | 0.0158 | wake |
-| VREF settled within 0.5 % in the second wake, EN1V0 at 0, after a short PD (project row, SR-2) | at most 5 us | 2.38 | 1.96 | 2.17 | wake |
-| ALIVE in the short PD between the two wakes (project row, SR-2), V | -0.05 to 0.1 V | 4.8e-06 | 5.3e-06 | 5.7e-06 | wake |
-| VREF before PRE falls against VDDA/2 (project row precharge_level, RV-5) | at most 5 % | 0.62 | 2.17 | 0.13 | wake |
+| VREF at READY against its running value (worse of two wakes) | at most 0.5 % | 0.0021 | 0.0111 | 0.0007 | wake |
+| VREF1V0 at READY against its running value (project row) | at most 0.5 % | 0.0015 | 0.0006 | 0.0004 | wake |
+| VREF at the end of each wake against its running value (project row, SR-1) | at most 0.5 % | 0.0009 | 0.0002 | 0.0005 | wake |
+| VREF settled within 0.5 % in the second wake, EN1V0 at 0, after a short PD (project row, SR-2) | at most 5 us | 2.25 | 2.51 | 2.02 | wake |
+| ALIVE in the short PD between the two wakes (project row, SR-2), V | -0.05 to 0.1 V | 4.8e-06 | 5.3e-06 | 5.6e-06 | wake |
+| VREF before PRE falls against VDDA/2 (project row precharge_level, RV-5) | at most 5 % | 0.60 | 3.53 | 0.13 | wake |
+| VREF's lowest value after PRE ends, below its running value (project row wake_dip, RV-19; pending at ss_cold) | at most 3 % | 1.34 | 9.46 | 0.0015 | wake |
 | Settled VREF, mid code (row at tt only) | 594 to 606 mV | 596.64 |  |  | wake |
 | Supply current, EN1V0 at 0 (VDDA and VDDD; row at tt only) | at most 40 uA | 35.00 |  |  | wake |
-| Supply current with both outputs (project row at tt only) | at most 55 uA | 48.21 |  |  | wake |
-| VDDA current in power-down, EN1V0 at 1 (row at ff_hot only) | at most 200 nA |  |  | 136.3 | wake |
+| Supply current with both outputs (project row at tt only) | at most 55 uA | 50.99 |  |  | wake |
+| VDDA current in power-down, EN1V0 at 1 (row at ff_hot only) | at most 200 nA |  |  | 141.5 | wake |
 | Sequencer's VDDD current in power-down, CLK running (project row at ff_hot only, RV-17) | at most 1.5 uA |  |  | 0.771 | wake |
-| Buffer phase margin, 5 pF, double injection | at least 60 deg | 78.7 | 92.6 | 72.3 | bufloop |
-| Buffer phase margin, buffer config (row buf_phase_margin of crabgap_buf.toml) | at least 60 deg | 78.7 | 92.3 | 72.3 | bufloop (buffer config) |
-| Second buffer phase margin, 5 pF (project row) | at least 60 deg | 73.1 | 73.2 | 73.0 | bufloop1v0 |
-| Second buffer phase margin, its own configuration (buf1v0_phase_margin) | at least 60 deg | 73.1 | 73.2 | 73.0 | bufloop1v0 (its config) |
+| Buffer phase margin, 5 pF, double injection | at least 60 deg | 78.6 | 92.2 | 72.2 | bufloop |
+| Buffer phase margin, buffer config (row buf_phase_margin of crabgap_buf.toml) | at least 60 deg | 78.5 | 92.1 | 72.2 | bufloop (buffer config) |
+| Second buffer phase margin, 5 pF (project row) | at least 60 deg | 65.2 | 64.9 | 65.0 | bufloop1v0 |
+| Second buffer phase margin, its own configuration (buf1v0_phase_margin) | at least 60 deg | 65.1 | 64.9 | 65.0 | bufloop1v0 (its config) |
+| VREF1V0 overshoot on a 10 mV input step, worse edge (project row vref1v0_step_overshoot, RV-16) | at most 5 % | 3.60 | 3.66 | 1.91 | step |
 | PTAT loop phase margin, double injection | at least 45 deg | 83.0 | 83.0 | 82.6 | coreloop |
-| CTAT loop phase margin, double injection | at least 45 deg | 66.8 | 67.7 | 67.3 | coreloop |
-| CTAT loop phase margin, OTA config (row ota_ctat_loop_phase_margin of crabgap_ota.toml) | at least 45 deg | 66.8 | 67.7 | 67.3 | coreloop (OTA config) |
-| VREF 20 us after PD falls, no clock, supply ramped from 0 V | 552 to 648 mV | 596.6 | 598.9 | 594.7 | startup |
-| VREF 20 us after PD falls, start-up config (row startup_core_startup of crabgap_startup.toml) | 552 to 648 mV | 596.6 | 598.9 | 594.7 | startup (start-up config) |
-| Noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 150 uV rms | 154.20 |  |  | noise |
-| Real-number model against transistors, worst over 0 to 85 C | at most 1 mV | 0.0821 | 0.0811 | 0.1474 | model |
-| Model's VREF1V0 against transistors, 0 to 85 C (project row) | at most 1 mV | 0.0988 | 0.1273 | 0.0948 | model |
-| Real-number model's box TC, 0 to 85 C (project row model_tc_box, RV-8) | at most 80 ppm/C | 3.60 | 18.20 | 8.72 | model |
+| CTAT loop phase margin, double injection | at least 45 deg | 66.8 | 67.7 | 67.4 | coreloop |
+| CTAT loop phase margin, OTA config (row ota_ctat_loop_phase_margin of crabgap_ota.toml) | at least 45 deg | 66.8 | 67.7 | 67.4 | coreloop (OTA config) |
+| VREF 20 us after PD falls, no clock, supply ramped from 0 V | 552 to 648 mV | 596.7 | 598.9 | 594.8 | startup |
+| VREF 20 us after PD falls, start-up config (row startup_core_startup of crabgap_startup.toml) | 552 to 648 mV | 596.7 | 598.9 | 594.8 | startup (start-up config) |
+| Noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 150 uV rms | 154.31 |  |  | noise |
+| Real-number model against transistors, worst over 0 to 85 C | at most 1 mV | 0.0450 | 0.0775 | 0.0292 | model |
+| Model's VREF1V0 against transistors, 0 to 85 C (project row) | at most 1 mV | 0.0758 | 0.1277 | 0.0534 | model |
+| Real-number model's box TC, 0 to 85 C (project row model_tc_box, RV-8) | at most 80 ppm/C | 3.58 | 18.19 | 9.18 | model |
 | Sequencer bench failures, of its checks (Icarus, RTL and model) | none | 0 |  |  | seq |
 | Sequencer bench checks | at least 20 | 72 |  |  | seq |
 | Sequencer outputs unknown after reset (Icarus) | none | 0 |  |  | seq |
@@ -115,27 +117,34 @@ run takes the predicted pair, and the figures are that run's values.
 | Sequencer flow: worst setup and hold slack, slow corner | at least 0 ns | 8.687, 0.440 |  |  | flow |
 | Sequencer flow: worst setup and hold slack, fast corner | at least 0 ns | 9.428, 0.153 |  |  | flow |
 
-The wake bench also printed the core's own settling time to 0.2 % (2.66, 3.71 and 2.41 us at tt,
-ss_cold and ff_hot), the sequencer's VDDD current after READY (0.152, 0.108 and 0.875 uA) and in power-down
-with the clock running (0.150, 0.107 and 0.771 uA), and VREF1V0's peak during the wake (1162, 998 and 1266 mV;
-the second buffer's large-signal response is still to be mended, RV-16). The planted
-circuit faults were caught as planned: ota1_enable_swapped by line_regulation,
+The wake bench also printed the core's own settling time to 0.2 % (2.54, 2.85 and 2.23 us at
+tt, ss_cold and ff_hot), the sequencer's VDDD current after READY (0.152, 0.108 and 0.874 uA)
+and in power-down with the clock running (0.150, 0.107 and 0.771 uA), GC against its running
+value as KICK ends (-43, +61 and -6 mV in the first wake), and VREF1V0's peak during the wake
+(1151, 1087 and 1264 mV), which follows VTAP's own overshoot as the core starts. The step
+bench printed the 100 mV edges and VREF's figures as well (datasheet, Step response). The
+planted circuit faults were caught as planned: ota1_enable_swapped by line_regulation,
 r1_units_miscounted by the model's own TC row model_tc_box and buf1v0_string_unit_skipped by
 vref1v0_level, the logic fault alive_drop_holds_count by the sequencer bench, and the layout
 fault leg_b_drain_on_va and the netlist fault r2_units_miscounted of crabgap_core.toml by
-LVS. The noise stretch row is 154.20 uV, over its 150 uV goal, and gates nothing
+LVS. The noise stretch row is 154.31 uV, over its 150 uV goal, and gates nothing
 (signoff/pending).
 
-The merged wake moved three of VREF's wake figures, since its worse wake now has the second
-output on or follows a wake that had it: wake_settle at ss_cold from 3.43 to 3.50 us and
-ready_valid from 0.0015 to 0.018 % at tt (design notes, One wake transient). The second
-buffer's switch on VTAP still leaks at ff_hot, which keeps VREF's box TC there at 11.69 ppm/C
-against 8.65 before the second output (RV-15). The CTAT loop margin rose from 49.9 to 66.9 deg
-(RV-10) with a larger compensation capacitor on GC, and the npn array's 16 and 128 instances
-took the standard deviation of the box TC over 300 mismatch samples from 19.9 to 13.39 ppm/C
-(RV-7, `make mc`). The crossings, the review cases DR-3, DR-8 and DR-9 and the mismatch runs
-are tabulated in doc/design_notes.rst, Corners outside CI, with what was not run again on the
-drawn leaves.
+The start-up block now presets GC from a short PTAT mirror, so the CTAT loop no longer slews
+after KICK: wake_settle at ss_cold went from 3.50 to 2.61 us, and VREF no longer falls below
+the level that PRE leaves (RV-19). The dip row wake_dip is still missed at ss_cold, since
+PRE's VDDA/2 at 1.14 V is itself 8 % under the running VREF there, and ss_cold's 2.61 us is
+over the 2.5 us that the repair aims at, as GC still lands 61 mV high on the drawn block
+(signoff/pending). The second buffer's cascodes take a bias of their own instead of VTAP
+through a switch, and sinks of their own keep them on through fast edges, so VREF1V0 no
+longer rings (RV-15, RV-16): the 10 mV step's overshoot went from 39.6 to 3.6 % at tt. With
+the second buffer off, VREF's box TC at ff_hot went from 11.69 to 9.09 ppm/C, the figure
+without the buffer on today's leaves (design notes, Cascode bias of the second buffer). The
+CTAT loop margin rose from 49.9 to 66.9 deg (RV-10) with a larger compensation capacitor on
+GC, and the npn array's 16 and 128 instances took the standard deviation of the box TC over
+300 mismatch samples from 19.9 to 13.39 ppm/C (RV-7, `make mc`). The crossings, the review
+cases DR-3, DR-8 and DR-9 and the mismatch runs are tabulated in doc/design_notes.rst,
+Corners outside CI, with what was not run again on the drawn leaves.
 
 ## Layout
 
@@ -154,7 +163,7 @@ centroid is wrong:
 | crabgap_core, PMOS mirrors | one row `dABCXOXdCOCXBAd`: legs A and B, the PTAT copies (O), leg C and the CTAT copies (X) share one centroid, with dummies (d); the bias copies follow |
 | crabgap_ota | input pair `dABBAABBAd` with a dummy finger at each end, load `d34d` side by side; one cell for both loops |
 | crabgap_buf | input pair `dABBAABBAd`, mirror `d34d`, output stage and its replica `66666rrrrr66666` in one row, Cc one cmim, the divider's two rhigh halves side by side |
-| crabgap_buf1v0 | input pair `dABBAABBAd`, its cascodes `CDDCCDDCCDDCCDDC`, mirror `d3344d`; the feedback string `dLLULULULULULULLd` in one row, so that the 6 units above the tap (U) and the 9 below (L) share one centroid, with the 10 fine segments beside it |
+| crabgap_buf1v0 | input pair `dABBAABBAd`, its cascodes `CDDCCDDCCDDCCDDC`, mirror `d33334444d`, the cascode bias's mirror `QPQ` on one centroid; the feedback string `dLLULULULULULULLd` in one row, so that the 6 units above the tap (U) and the 9 below (L) share one centroid, with the 10 fine segments beside it, and the cascode bias's 21 rhigh units in a row of their own with a dummy at each end |
 | crabgap_startup | one PMOS and one NMOS row; the detector at the end where IB_DET enters |
 | crabgap_trim | the decoder, then the four group switches beside VTAP, then the 32 tap gates in a row along the tap lines |
 
@@ -163,8 +172,8 @@ centroid is wrong:
 | crabgap_core | 74374 | signoff/crabgap_core.toml, core_tc_box |
 | crabgap_ota | 1779 | signoff/crabgap_ota.toml, ota_ctat_loop_phase_margin |
 | crabgap_buf | 10781 | signoff/crabgap_buf.toml, buf_phase_margin |
-| crabgap_buf1v0 | 30983 | signoff/crabgap_buf1v0.toml, buf1v0_phase_margin (a project row) |
-| crabgap_startup | 3931 | signoff/crabgap_startup.toml, startup_core_startup |
+| crabgap_buf1v0 | 40897 | signoff/crabgap_buf1v0.toml, buf1v0_phase_margin (a project row) |
+| crabgap_startup | 2948 | signoff/crabgap_startup.toml, startup_core_startup |
 | crabgap_trim | 5159 | signoff/crabgap_trim.toml, trim_trimmed_error |
 
 The areas are BLOCK.area_um2 of the CI run above. Each leaf's own configuration signs it off
