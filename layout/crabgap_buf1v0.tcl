@@ -305,22 +305,28 @@ proc string_stage {cell l x y nodes k group} {
     }
 }
 
+# a row of string units from x, one column a letter: d a dummy, any other letter the next unit
+# of the string that nodes gives for it. Returns the last column's x.
+proc unit_row {row x nodes} {
+    global unit unit_l unit_pitch y_string count
+    set column 0
+    foreach letter [split $row ""] {
+        set xc [expr {$x + $unit_pitch * $column}]
+        if {$letter eq "d"} {
+            draw_resistor $unit $unit_l $xc $y_string VSS VSS d
+        } else {
+            string_stage $unit $unit_l $xc $y_string [dict get $nodes $letter] $count($letter) $letter
+            incr count($letter)
+        }
+        incr column
+    }
+    return $xc
+}
+
 set unit [device rhigh w 1 l $unit_l guard 0 bar 0 vias 0]
 set segment [device rhigh w 2 l $segment_l guard 0 bar 0 vias 0]
-set x_string [expr {$x0 + 4.0}]
-set count(U) 0
-set count(L) 0
-set column 0
-foreach letter [split $string_row ""] {
-    set x [expr {$x_string + $unit_pitch * $column}]
-    switch $letter {
-        d { draw_resistor $unit $unit_l $x $y_string VSS VSS d }
-        U { string_stage $unit $unit_l $x $y_string $upper_nodes $count(U) U }
-        L { string_stage $unit $unit_l $x $y_string $lower_nodes $count(L) L }
-    }
-    if {$letter ne "d"} { incr count($letter) }
-    incr column
-}
+array set count {U 0 L 0 R 0}
+set x [unit_row $string_row [expr {$x0 + 4.0}] [dict create U $upper_nodes L $lower_nodes]]
 set x_segments [expr {$x + 3.0 + $segment_pitch / 2.0}]
 set segments [expr {[llength $segment_nodes] - 1}]
 for {set k 0} {$k < $segments} {incr k} {
@@ -329,18 +335,7 @@ for {set k 0} {$k < $segments} {incr k} {
 }
 set string_right [expr {$x_segments + $segment_pitch * $segments}]
 
-set x_bias_string [expr {$string_right + 2.0}]
-set count(R) 0
-set column 0
-foreach letter [split $bias_string_row ""] {
-    set x [expr {$x_bias_string + $unit_pitch * $column}]
-    switch $letter {
-        d { draw_resistor $unit $unit_l $x $y_string VSS VSS d }
-        R { string_stage $unit $unit_l $x $y_string $bias_nodes $count(R) R }
-    }
-    if {$letter ne "d"} { incr count($letter) }
-    incr column
-}
+set x [unit_row $bias_string_row [expr {$string_right + 2.0}] [dict create R $bias_nodes]]
 set string_right [expr {$x + 2.0}]
 
 # substrate tie under the strings
