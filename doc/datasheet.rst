@@ -119,7 +119,7 @@ toward VDDA (1151 mV at tt in the CI run below), so a load on VREF1V0 should wai
 Results
 -------
 
-Every figure below comes from one CI run, ``.ci/run`` on a clean clone of commit 8602aff
+Every figure below comes from one CI run, ``.ci/run`` on a clean clone of commit 6836c80
 (2026-12-27, pinned to two cores of an otherwise idle machine), in which ``signoff run`` judged
 each row and ended SIGNOFF PASS on every leaf's configuration and SIGNOFF OPEN on crabgap,
 whose one failed row, wake_dip at ss_cold, is in signoff/pending. All analog leaves and the second buffer are drawn and simulated

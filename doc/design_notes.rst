@@ -2187,5 +2187,9 @@ passed, 0 failed`` in 27.0 minutes of wall time and 51.8 CPU-minutes, 48.2 of th
 ngspice. The wake took 21.7 CPU-minutes (7.2 at worst, at ff_hot), trim 3.7, and the new
 step bench 1.1 for its three corners. The run of e682afa half an hour before took 32.1
 minutes and 61.7 CPU-minutes on the same benches, its wake 28.4 (9.5 at ss_cold), so two
-profiles of one idle machine can differ by a sixth; both are within the budget.
+profiles of one idle machine can differ by a sixth; both are within the budget. The run of
+6836c80, whose only change draws the second buffer's string rows with one procedure and
+leaves its GDS the same on every layer (a KLayout XOR of the two, 2026-12-27 09:31 UTC),
+ended ``274 passed, 0 failed`` with every figure the same as 8602aff's, in 26.9 minutes and
+51.5 CPU-minutes, 47.7 in ngspice (2026-12-27 09:32 to 09:59 UTC).
 

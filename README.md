@@ -36,12 +36,12 @@ code.
 
 ## Results
 
-The figures below are from one complete CI run, `.ci/run` on a clean clone of commit 8602aff
+The figures below are from one complete CI run, `.ci/run` on a clean clone of commit 6836c80
 with an empty HOME (`make build`, then `make test`), pinned to two cores with `taskset -c 0,1`
-under ../shared/tools/cpu-profile on an otherwise idle machine (2026-12-27 08:51 to 09:18
+under ../shared/tools/cpu-profile on an otherwise idle machine (2026-12-27 09:32 to 09:59
 UTC). It ended `274 passed, 0 failed`, with SIGNOFF PASS on the six leaf configurations and
 SIGNOFF OPEN on crabgap, whose one failed row (wake_dip at ss_cold) is in signoff/pending, in
-27.0 min of wall time and 51.8 CPU-minutes in all, 48.2 of them in ngspice, within the CI
+26.9 min of wall time and 51.5 CPU-minutes in all, 47.7 of them in ngspice, within the CI
 budget of 65 minutes and 120 CPU-minutes on two cores (doc/design_notes.rst, Profile with
 the repairs, and Profile of CI on an idle machine for the profile by bench). signoff wrote the figures to
 build/signoff/CONFIG/spec/values.csv. All are ngspice 45 runs with the kit's models, except
