@@ -2155,6 +2155,13 @@ not move: without that wiring's capacitance the drawn block has 73.2 deg at ss_c
 wake at tt VREF1V0 no longer rings; it dips once to 0.89 V where it fell to 0.73 V before. Its
 peak stays near 1.15 V because it follows VTAP's own overshoot (above).
 
+The sinks and the larger mirror add to the second buffer's offset, so the trim's mismatch run
+was repeated on 6836c80 (``make mc-trim MC_JOBS=6``, 2026-12-27 10:00 to 10:07 UTC, drawn
+leaves): all 300 samples finished, error1v0_pct worst 0.2602 % (sample 136), mean 0.0682 %,
+sigma 0.0415 %, against worst 0.3331 %, mean 0.0684 % and sigma 0.0396 % with the old buffer,
+and error_pct worst 0.2322 % (sample 58), mean 0.1097 %, sigma 0.0686 %. Eleven samples end
+at fine code 7, the top of the fine range, against two before, and none at code 0.
+
 Drawing the changed leaves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
