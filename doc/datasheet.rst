@@ -566,7 +566,9 @@ stopped on "timestep too small" while the core started, before their first plate
 have no figure. The search of both codes from operating points (commit 087e762) finished all
 300 samples on 2026-12-27, with worst 0.2332 % for VREF (sample 117) and 0.3331 % for VREF1V0
 (sample 163), as the transient search of a2c5b26 had (design notes, Trim search from operating
-points).
+points). With the repaired second buffer (commit 6836c80, 2026-12-27 10:00 UTC) all 300
+samples finished again, worst 0.2322 % for VREF (sample 58) and 0.2602 % for VREF1V0 (sample
+136), with 11 samples at the top fine code.
 
 Crossings
 ---------
