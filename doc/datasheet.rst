@@ -578,10 +578,12 @@ schematics at the crossings that the three corners leave out: ss at 0 C and 1.32
 85 C and 1.14 V, ss at 85 C, ff at 0 C, and the passives against the transistors (ss MOS
 with bcs res, cap and hbt, ff MOS with wcs), with the wake at ss_hot and ff_hot_wcs
 (``make crossings`` and ``make wake-crossings``, 2026-12-25), with the first core of 8 and 64
-npn instances and no leaf drawn. Every row was met there. The passives moved the box TC the
-most (22.97 ppm/C at ff_hot_wcs), and PSRR was lowest at ss_cold_hv (42.95 dB). These runs
-have not been repeated on the drawn leaves. The wake at trim codes 0 and 31 at ss_cold and
-ff_hot was run on the drawn leaves (``make dr8``, 2026-12-26 10:52 UTC) and met every wake
+npn instances and no leaf drawn. Every row was met there. With the second buffer as it is
+now, the crossing of ss MOS with bcs passives at 1.14 V and 0 C fails VREF1V0's PSRR and
+phase-margin rows, since the cascode bias falls there and the input pair leaves saturation.
+The passives moved the box TC the most (22.97 ppm/C at ff_hot_wcs), and PSRR was lowest at
+ss_cold_hv (42.95 dB). These runs have not been repeated on the drawn leaves. The wake at
+trim codes 0 and 31 at ss_cold and ff_hot was run on the drawn leaves (``make dr8``, 2026-12-26 10:52 UTC) and met every wake
 row: VREF settled at 3.20 and 3.19 us at ss_cold and at 2.04 us at ff_hot (codes 0 and 31), READY came at 3.925 us, and VREF was at most 0.051 % from its final value then. doc/design_notes.rst, Corners outside CI, has every run.
 
 Step response

@@ -323,6 +323,12 @@ work and has not been made.
        PRE leaves at tt and ss_cold, and wake_settle is 2.30, 2.61 and 2.02 us. wake_dip
        stays missed at ss_cold (9.46 %), where PRE's VDDA/2 is itself 8 % under the running
        VREF, and 2.61 us is over the 2.5 us aimed at (signoff/pending).
+   * - RV-20
+     - ss MOS, bcs passives, 1.14 V, 0 C: the second buffer's cascode bias falls and its
+       input pair leaves saturation.
+     - fails VREF1V0's PSRR and phase margin
+     - None. VREF1V0 has no specification limit.
+     - signoff/pending, in no CI run.
    * - DR-15
      - The locked rows read the supply currents from iq, which the merged wake removes.
      - breaks supply_current_on and supply_current_pd
