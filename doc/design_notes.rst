@@ -2200,3 +2200,13 @@ leaves its GDS the same on every layer (a KLayout XOR of the two, 2026-12-27 09:
 ended ``274 passed, 0 failed`` with every figure the same as 8602aff's, in 26.9 minutes and
 51.5 CPU-minutes, 47.7 in ngspice (2026-12-27 09:32 to 09:59 UTC).
 
+The profile of c96ff7b, whose circuits and benches are those of 6836c80, was taken the same
+way (2026-12-27 18:43 to 20:21 UTC). It ended ``274 passed, 0 failed`` in 98.2 minutes of
+wall time and 187.9 CPU-minutes, 176.2 of them in ngspice. That is inside the 120 minutes
+that CI is allowed, but over the budget of 65 minutes and 120 CPU-minutes. Every bench took
+3.5 to 3.8 times its CPU time in the profile of c8ecb63. The wake transient took 26.2, 25.7
+and 27.4 CPU-minutes at tt, ss_cold and ff_hot (7.0, 7.0 and 7.7 there), and crabgap's
+coreloop 4.0 for its three corners (1.0 there). No circuit or bench changed, so the machine
+is the likely cause, but no older commit was profiled on it to show this. The miss stands
+in signoff/pending as ci_budget.
+
